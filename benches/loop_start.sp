@@ -1,14 +1,82 @@
-scratch resonator check
-.include ../benches/models/bvd_resonator.spice
-vd drvp 0 dc 0 ac 1
-ve drvn 0 dc 0 ac -1
-xr drvp drvn snsp 0 bvd_resonator
-xm 0 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* ----------------------------------------------------------------------------
+* loop_start.sp    Whole loop from a supply ramp
+* ----------------------------------------------------------------------------
+.include ../cells/antler_sustain.spice
+.include models/bvd_resonator.spice
+.include models/flop_load.spice
+.param vdd=1.8 gnoise=1e-12
+
+* ----------------------------------------------------------------------------
+* Supply, 1 us ramp
+* ----------------------------------------------------------------------------
+vsup   sup   0    pwl(0 0 1u {vdd})
+rsup   sup   vdd  1
+
+* ----------------------------------------------------------------------------
+* Sustaining amplifier, resonator and clock load
+* ----------------------------------------------------------------------------
+xdut   snsp snsn drvp drvn code0 code1 code2 code3 below above clk vdd 0 antler_sustain
+xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
+xload  clk vdd 0 flop_load
+
+* Start-up noise. A seeded Gaussian sequence drives a transconductor into the
+* summing nodes, and gnoise is set from the .noise run below so that its
+* density matches the circuit's own input noise at 10 MHz.
+vnz    nz    0    dc 0 trrandom(2 5n 0 1 0)
+ginj   snsn  snsp nz 0 {gnoise}
+iac    snsn  snsp dc 0 ac 1
+
+* ----------------------------------------------------------------------------
+* Calibrator, co-simulated
+* ----------------------------------------------------------------------------
+vclk   clkc  0    pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
+vrst   rst_n 0    pwl(0 0 1u 0 1.001u {vdd})
+
+.model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                            t_rise=1n t_fall=1n)
+.model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim.vvp"]
+
+ain    [above below rst_n clkc] [above_d below_d rst_n_d clk_d] to_logic
+acal   [above_d below_d rst_n_d clk_d] [fail_d locked_d code3_d code2_d code1_d code0_d] calibrator
+aout   [fail_d locked_d code3_d code2_d code1_d code0_d] [fail locked code3_a code2_a code1_a code0_a] to_analog
+
+xbuf0  code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbuf1  code1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xbuf2  code2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
+
 .control
-ac lin 201 9.5meg 10.5meg
-meas ac pk max mag(i(ve)) 
-let ip = mag(i(vd))
-meas ac fpk when ip=0 
-print pk
+set num_threads=1
+
+* noise density at the summing nodes
+noise v(xdut.outp, xdut.outn) iac lin 1 10meg 10meg
+let in_density = inoise_spectrum
+let in_pa_rthz = in_density*1e12
+echo "start_noise_pa_rthz = $&in_pa_rthz"
+let gain = in_density/sqrt(2*5n)
+alterparam gnoise=$&gain
+reset
+
+save clk locked xdut.outp xdut.outn vsup#branch
+tran 0.5n 18u 0 1n
+
+* lock
+let tlock = 1000*100n
+meas tran tlock when v(locked)=0.9 rise=1
+let lock_cycles = tlock/100n
+echo "lock_cycles = $&lock_cycles"
+
+* clock and amplitude after lock
+meas tran tten trig v(clk) val=0.9 rise=1 td=16u targ v(clk) val=0.9 rise=11 td=16u
+let clock_mhz = 10/tten/1e6
+echo "clock_mhz = $&clock_mhz"
+let vdiff = v(xdut.outp) - v(xdut.outn)
+meas tran amp_vppd pp vdiff from=16u to=18u
+
+* supply current after lock
+meas tran isup avg i(vsup) from=16u to=18u
+let idd_ma = -isup*1e3
+echo "idd_ma = $&idd_ma"
 .endc
 .end

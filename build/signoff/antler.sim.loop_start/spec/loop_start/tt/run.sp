@@ -21,6 +21,39 @@
 .temp 27
 .param vdd=1.8
 .include cells.spice
+.subckt tia_switch bit inp inn plp pln vcm vdd vss
+xi1n  bitb  bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p  bitb  bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi2n  bitd  bitb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p  bitd  bitb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.8  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xi3n  bitdb bitd  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3p  bitdb bitd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpon  inp   bitd  plp   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpop  inp   bitdb plp   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfn  vcm   bitb  plp   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpfp  vcm   bit   plp   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnon  inn   bitd  pln   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnop  inn   bitdb pln   vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnfn  vcm   bitb  pln   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfp  vcm   bit   pln   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends tia_switch
+.subckt antler_sustain snsp snsn drvp drvn code0 code1 code2 code3 below above clk vdd vss
+xbias  vdd vss ib_tia ib_lim ib_pkd ib_ref ib_cmplo ib_cmphi ib_slc bias
+xtia   snsp snsn outp outn code0 code1 code2 code3 ib_tia vdd vss tia
+xlim   outp outn limp limn drvp drvn ib_lim idrv vdd vss limiter
+xslc   limp limn clk ib_slc vdd vss slicer
+xpkd   outp outn pk rep ib_pkd vdd vss peakdet
+xref   rep thlo thhi idrv ib_ref vdd vss vref
+xcmplo thlo pk below ib_cmplo vdd vss comparator
+xcmphi pk thhi above ib_cmphi vdd vss comparator
+cwoutp outp vss 5f
+cwoutn outn vss 5f
+cwlimp limp vss 5f
+cwlimn limn vss 5f
+cwdrvp drvp vss 10f
+cwdrvn drvn vss 10f
+cwclk  clk  vss 10f
+.ends antler_sustain
 .subckt bvd_resonator drvp drvn snsp snsn rm=300k q=20 f0=10meg mis=0.02 cft=30f noisy=1
 rmp  drvp mp1  r={rm}           noisy={noisy}
 lmp  mp1  mp2  {q*rm/(6.283185307*f0)}
@@ -33,16 +66,60 @@ cfpn drvp snsn {cft}
 cfnn drvn snsn {cft*(1+mis)}
 cfnp drvn snsp {cft*(1+mis)}
 .ends bvd_resonator
-vd drvp 0 dc 0 ac 1
-ve drvn 0 dc 0 ac -1
-xr drvp drvn snsp 0 bvd_resonator
-xm 0 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.subckt flop_load clk vdd vss
+xff0  clk d0 vss vss vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+xinv0 q0  vss vss vdd vdd d0    sky130_fd_sc_hd__inv_1
+xff1  clk d1 vss vss vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xinv1 q1  vss vss vdd vdd d1    sky130_fd_sc_hd__inv_1
+xff2  clk d2 vss vss vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+xinv2 q2  vss vss vdd vdd d2    sky130_fd_sc_hd__inv_1
+xff3  clk d3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
+xinv3 q3  vss vss vdd vdd d3    sky130_fd_sc_hd__inv_1
+.ends flop_load
+.param vdd=1.8 gnoise=1e-12
+vsup   sup   0    pwl(0 0 1u {vdd})
+rsup   sup   vdd  1
+xdut   snsp snsn drvp drvn code0 code1 code2 code3 below above clk vdd 0 antler_sustain
+xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
+xload  clk vdd 0 flop_load
+vnz    nz    0    dc 0 trrandom(2 5n 0 1 0)
+ginj   snsn  snsp nz 0 {gnoise}
+iac    snsn  snsp dc 0 ac 1
+vclk   clkc  0    pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
+vrst   rst_n 0    pwl(0 0 1u 0 1.001u {vdd})
+.model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f                             t_rise=1n t_fall=1n)
+.model calibrator d_cosim simulation="ivlng" sim_args=["./cosim3795"]
+ain    [above below rst_n clkc] [above_d below_d rst_n_d clk_d] to_logic
+acal   [above_d below_d rst_n_d clk_d] [fail_d locked_d code3_d code2_d code1_d code0_d] calibrator
+aout   [fail_d locked_d code3_d code2_d code1_d code0_d] [fail locked code3_a code2_a code1_a code0_a] to_analog
+xbuf0  code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xbuf1  code1_a 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xbuf2  code2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
+xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 .control
-ac lin 201 9.5meg 10.5meg
-meas ac pk max mag(i(ve))
-let ip = mag(i(vd))
-meas ac fpk when ip=0
-print pk
+set num_threads=1
+noise v(xdut.outp, xdut.outn) iac lin 1 10meg 10meg
+let in_density = inoise_spectrum[0]
+let in_pa_rthz = in_density*1e12
+echo "start_noise_pa_rthz = $&in_pa_rthz"
+let gain = in_density/sqrt(2*5n)
+alterparam gnoise = $&gain
+reset
+save clk locked xdut.outp xdut.outn vsup#branch
+tran 0.5n 18u 0 1n
+let tlock = 1000*100n
+meas tran tlock when v(locked)=0.9 rise=1
+let lock_cycles = tlock/100n
+echo "lock_cycles = $&lock_cycles"
+meas tran tten trig v(clk) val=0.9 rise=1 td=16u targ v(clk) val=0.9 rise=11 td=16u
+let clock_mhz = 10/tten/1e6
+echo "clock_mhz = $&clock_mhz"
+let vdiff = v(xdut.outp) - v(xdut.outn)
+meas tran amp_vppd pp vdiff from=16u to=18u
+meas tran isup avg i(vsup) from=16u to=18u
+let idd_ma = -isup*1e3
+echo "idd_ma = $&idd_ma"
 .endc
 .param vdd=1.8
 .param MC_MM_SWITCH=0

@@ -1,0 +1,106 @@
+* ----------------------------------------------------------------------------
+* vref.spice    Vbe plus PTAT reference, drive current, thresholds
+* ----------------------------------------------------------------------------
+.subckt vref rep thlo thhi idrv ib vdd vss
+
+* bias mirrors, 1 uA units
+xmb0  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ ib diode, long for 1 uA units
+xmb1  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb2  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb3  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb4  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb5  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb6  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb7  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb8  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb9  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmn0  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 5 uA to the pfet mirror
+xmn1  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmn2  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmn3  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmn4  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmt0  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ OTA tail, 2 uA
+xmt1  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmp0  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT pfet mirror diode
+xmp1  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp2  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp3  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmp4  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* vbe
+xmq0  ve    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 5 uA PTAT into the PNP
+xmq1  ve    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmq2  ve    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmq3  ve    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmq4  ve    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xq1   vss   vss   ve    sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* ota
+* The input pair is nfet because ve reaches 0.88 V cold and the pfet threshold
+* is near 1 V, and vloop is the 0 V break point of the stability bench.
+xm1   od    vs    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ tail stays above 0.15 V at ve 0.6 V hot
+xm2   pg    ve    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm3   od    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm4   pg    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+vloop vs    vr    0
+xcc   pg    vr    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 200 fF Miller, splits the pg and vr poles
+
+* vbe over r, matched to the limiter load
+xmr0  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.8 uA CTAT units
+xmr1  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr3  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrr0  vr    vr1   vss   sky130_fd_pr__res_high_po_0p35 l=10.7   $ six limiter load units
+xrr1  vr1   vr2   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
+xrr2  vr2   vr3   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
+xrr3  vr3   vr4   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
+xrr4  vr4   vr5   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
+xrr5  vr5   vss   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
+
+* drive current, CTAT plus PTAT
+xmd0  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 11 uA CTAT
+xmd1  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd3  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xme0  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 8 uA PTAT, flat sum
+xme1  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme2  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme3  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme4  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme5  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme6  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xme7  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+
+* thresholds above rep
+* The string current is sunk again at rep, so the replica follower carries none
+* of it. thhi-thlo is mostly CTAT and thlo-rep rises with temperature, which
+* offsets the detector deficit falling from 56 to 43 mV over -40 to 85 C.
+xms0  thhi  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ CTAT part of thhi-thlo
+xmu0  thhi  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT part of thhi-thlo
+xmu1  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ extra PTAT through rb only
+xmu2  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmu3  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmu4  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmu5  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xms1  sc    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc0  sc    sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ returns the CTAT unit
+xmc1  rep   sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xmk0  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ returns the PTAT units
+xmk1  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmk2  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmk3  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmk4  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmk5  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xra   thhi  thlo  vss   sky130_fd_pr__res_high_po_0p35 l=6.6                                   $ 7.5 kOhm
+xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=7.3                                   $ 8.2 kOhm
+
+* ----------------------------------------------------------------------------
+* wire loads (estimated, drop when drawn)
+* ----------------------------------------------------------------------------
+cwpg  pg    vss   5f
+cwvr  vr    vss   5f
+cwid  idrv  vss   20f
+cwtl  thlo  vss   10f
+cwth  thhi  vss   10f
+
+.ends vref
