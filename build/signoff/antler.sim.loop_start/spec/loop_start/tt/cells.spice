@@ -174,8 +174,8 @@ xr8 ran rcn vss sky130_fd_pr__res_high_po_0p35 l=80
 xc2 rcp rcn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xm3 drvn rcp tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4 drvp rcn tail2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xr5 vdd drvn vss sky130_fd_pr__res_high_po_0p35 l=10.7
-xr6 vdd drvp vss sky130_fd_pr__res_high_po_0p35 l=10.7
+xr5 vdd drvn vss sky130_fd_pr__res_high_po_0p35 l=10.4
+xr6 vdd drvp vss sky130_fd_pr__res_high_po_0p35 l=10.4
 cwlp  limp  vss   5f
 cwln  limn  vss   5f
 cwap  rap   vss   2f

@@ -100,11 +100,11 @@ xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 noise v(xdut.outp, xdut.outn) iac lin 1 10meg 10meg
-let in_density = inoise_spectrum[0]
+let in_density = inoise_spectrum
 let in_pa_rthz = in_density*1e12
 echo "start_noise_pa_rthz = $&in_pa_rthz"
 let gain = in_density/sqrt(2*5n)
-alterparam gnoise = $&gain
+alterparam gnoise=$&gain
 reset
 save clk locked xdut.outp xdut.outn vsup#branch
 tran 0.5n 18u 0 1n

@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------
+* tia_ac.sp    TIA transimpedance at codes 0 and 15
+* ----------------------------------------------------------------------------
+.include ../cells/tia.spice
+.include ../cells/bias.spice
+.include ../cells/limiter.spice
+.include ../cells/peakdet.spice
+.include ../cells/vref.spice
+.include models/bvd_resonator.spice
+.param vdd=1.8 code=0
+
+* supply and bias
+vsup   sup   0    {vdd}
+rsup   sup   vdd  1
+xbias  vdd 0 ib_tia ib_lim ib_pkd ib_ref ib_cmplo ib_cmphi ib_slc bias
+
+* code bits through kit buffers
+vc0    c0a   0    {vdd*(code-2*floor(code/2))}
+vc1    c1a   0    {vdd*(floor(code/2)-2*floor(code/4))}
+vc2    c2a   0    {vdd*(floor(code/4)-2*floor(code/8))}
+vc3    c3a   0    {vdd*floor(code/8)}
+xbuf0  c0a 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbuf1  c1a 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbuf2  c2a 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbuf3  c3a 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+
+* TIA with the resonator's sense impedance and the loop's loads
+xtia   snsp snsn outp outn c0 c1 c2 c3 ib_tia vdd 0 tia
+xres   drvp drvn snsp snsn bvd_resonator noisy=0
+rdrvp  drvp  vdrv 10k
+rdrvn  drvn  vdrv 10k
+vdrv   vdrv  0    {vdd-0.1}
+
+* The limiter drives a resonator of its own, so the loop stays open.
+xlim   outp outn limp limn dlp dln ib_lim idrv vdd 0 limiter
+xresl  dlp dln vgnd vgnd bvd_resonator noisy=0
+vgnd   vgnd  0    {0.555*vdd}
+xpkd   outp outn pk rep ib_pkd vdd 0 peakdet
+xref   rep thlo thhi idrv ib_ref vdd 0 vref
+
+* differential input current, i_d = i_p - i_n = 1
+iip    0     snsp dc 0 ac 0.5
+iin    0     snsn dc 0 ac -0.5
+
+.control
+set num_threads=1
+save outp outn
+ac lin 3 9.9meg 10.1meg
+let vd = v(outp) - v(outn)
+let zdb0 = db(vd)
+let ph0 = 180/3.14159265*cph(vd)
+meas ac zt_code0_dbohm find zdb0 at=10meg
+meas ac phase_code0_deg find ph0 at=10meg
+set zt0 = $&zt_code0_dbohm
+
+alterparam code=15
+reset
+save outp outn
+ac lin 3 9.9meg 10.1meg
+let vd15 = v(outp) - v(outn)
+let zdb15 = db(vd15)
+meas ac zt_code15_dbohm find zdb15 at=10meg
+let tuning_db = $zt0 - zt_code15_dbohm
+echo "tuning_db = $&tuning_db"
+.endc
+.end
