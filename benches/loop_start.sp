@@ -4,7 +4,7 @@
 .include ../cells/antler_sustain.spice
 .include models/bvd_resonator.spice
 .include models/flop_load.spice
-.param vdd=1.8 gnoise=1e-12
+.param vdd=1.8 gnoise={0.48e-12/sqrt(2*5n)}
 
 * ----------------------------------------------------------------------------
 * Supply, 1 us ramp
@@ -20,11 +20,11 @@ xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
 xload  clk vdd 0 flop_load
 
 * Start-up noise. A seeded Gaussian sequence drives a transconductor into the
-* summing nodes, and gnoise is set from the .noise run below so that its
-* density matches the circuit's own input noise at 10 MHz.
+* summing nodes with 0.48 pA/rtHz, the input noise that a .noise run of this
+* deck gave at 10 MHz and tt. The co-simulated calibrator runs only once per
+* ngspice process, so the .noise run can't precede the transient here.
 vnz    nz    0    dc 0 trrandom(2 5n 0 1 0)
 ginj   snsn  snsp nz 0 {gnoise}
-iac    snsn  snsp dc 0 ac 1
 
 * ----------------------------------------------------------------------------
 * Calibrator, co-simulated
@@ -48,15 +48,6 @@ xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-
-* noise density at the summing nodes
-noise v(xdut.outp, xdut.outn) iac lin 1 10meg 10meg
-let in_density = inoise_spectrum
-let in_pa_rthz = in_density*1e12
-echo "start_noise_pa_rthz = $&in_pa_rthz"
-let gain = in_density/sqrt(2*5n)
-alterparam gnoise=$&gain
-reset
 
 save clk locked xdut.outp xdut.outn vsup#branch
 tran 0.5n 18u 0 1n

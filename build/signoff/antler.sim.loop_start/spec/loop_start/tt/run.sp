@@ -76,7 +76,7 @@ xinv2 q2  vss vss vdd vdd d2    sky130_fd_sc_hd__inv_1
 xff3  clk d3 vss vss vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
 xinv3 q3  vss vss vdd vdd d3    sky130_fd_sc_hd__inv_1
 .ends flop_load
-.param vdd=1.8 gnoise=1e-12
+.param vdd=1.8 gnoise={0.48e-12/sqrt(2*5n)}
 vsup   sup   0    pwl(0 0 1u {vdd})
 rsup   sup   vdd  1
 xdut   snsp snsn drvp drvn code0 code1 code2 code3 below above clk vdd 0 antler_sustain
@@ -84,12 +84,11 @@ xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
 xload  clk vdd 0 flop_load
 vnz    nz    0    dc 0 trrandom(2 5n 0 1 0)
 ginj   snsn  snsp nz 0 {gnoise}
-iac    snsn  snsp dc 0 ac 1
 vclk   clkc  0    pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 vrst   rst_n 0    pwl(0 0 1u 0 1.001u {vdd})
 .model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f                             t_rise=1n t_fall=1n)
-.model calibrator d_cosim simulation="ivlng" sim_args=["./cosim3795"]
+.model calibrator d_cosim simulation="ivlng" sim_args=["./cosim3783"]
 ain    [above below rst_n clkc] [above_d below_d rst_n_d clk_d] to_logic
 acal   [above_d below_d rst_n_d clk_d] [fail_d locked_d code3_d code2_d code1_d code0_d] calibrator
 aout   [fail_d locked_d code3_d code2_d code1_d code0_d] [fail locked code3_a code2_a code1_a code0_a] to_analog
@@ -99,13 +98,6 @@ xbuf2  code2_a 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
-noise v(xdut.outp, xdut.outn) iac lin 1 10meg 10meg
-let in_density = inoise_spectrum
-let in_pa_rthz = in_density*1e12
-echo "start_noise_pa_rthz = $&in_pa_rthz"
-let gain = in_density/sqrt(2*5n)
-alterparam gnoise=$&gain
-reset
 save clk locked xdut.outp xdut.outn vsup#branch
 tran 0.5n 18u 0 1n
 let tlock = 1000*100n
