@@ -4,23 +4,23 @@
 .subckt vref rep thlo thhi idrv ib vdd vss
 
 * bias mirrors, 1 uA units
-xmb0  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ ib diode, long for 1 uA units
-xmb1  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb2  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb3  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb4  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb5  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb6  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb7  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb8  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmb9  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmn0  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ 5 uA to the pfet mirror
-xmn1  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmn2  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmn3  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmn4  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmt0  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ OTA tail, 2 uA
-xmt1  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmb0  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ ib diode, long for 1 uA units
+xmb1  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb2  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb3  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb4  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb5  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb6  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb7  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb8  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmb9  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn0  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 5 uA to the pfet mirror
+xmn1  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn2  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn3  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmn4  pb    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmt0  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ OTA tail, 2 uA
+xmt1  tail  ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmp0  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT pfet mirror diode
 xmp1  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmp2  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -42,7 +42,7 @@ xm1   od    vs    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd
 xm2   pg    ve    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm3   od    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm4   pg    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-vloop vs    vr    0
+vloop vr    vs    0
 xcc   pg    vr    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 200 fF Miller, splits the pg and vr poles
 
 * vbe over r, matched to the limiter load
@@ -85,12 +85,12 @@ xmu5  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd
 xms1  sc    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc0  sc    sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ returns the CTAT unit
 xmc1  rep   sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmk0  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ returns the PTAT units
-xmk1  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmk2  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmk3  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmk4  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
-xmk5  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=4   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xmk0  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ returns the PTAT units
+xmk1  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmk2  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmk3  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmk4  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xmk5  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xra   thhi  thlo  vss   sky130_fd_pr__res_high_po_0p35 l=6.6                                   $ 7.5 kOhm
 xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=7.3                                   $ 8.2 kOhm
 

@@ -16,10 +16,16 @@ The table lists the figures measured so far. Each comes from the schematic.
 
 | row | figure | corner | bench | status |
 |---|---|---|---|---|
-| loop_oscillates_typical | 9.98 MHz | tt | loop_start (run of 2026-12-22) | oscillates, lock not reached |
-| startup_amplitude | 0.633 Vpp | tt | loop_start (run of 2026-12-22) | not locked |
-| supply_current | 0.52 mA | tt | loop_start (run of 2026-12-22) | measured from the transient |
-| bias_startup_time | 0.03 to 0.39 us | all, -40 and 85 C | bias_start | met |
+| loop_oscillates_typical | 9.987 MHz | tt | loop_start | met |
+| startup_lock_cycles | 75.5 cycles | tt, no mismatch | loop_start | met at tt |
+| startup_amplitude | 0.607 Vpp | tt, no mismatch | loop_start | met at tt |
+| supply_current | 0.518 mA | tt | loop_start, from the transient | met |
+| tia_transimpedance | 111.0 dBohm | tt | tia_ac | met at tt |
+| tia_tuning_range | 12.8 dB | tt | tia_ac | met at tt |
+| tia_input_noise | 0.165 pA/rtHz | tt | tia_noise | met at tt |
+| bias_startup_time | 0.03 to 0.39 us | tt, ss_cold, ff_hot at -40 and 85 C | bias_start | met |
+
+The figures come from `signoff sim` runs of 2026-12-22 on the schematic.
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
