@@ -18,9 +18,8 @@ xmb9  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd
 * peak followers
 xm1   vdd   inp   pk    vss sky130_fd_pr__nfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W L 40 um2 for 0.5 mV sigma
 xm2   vdd   inn   pk    vss sky130_fd_pr__nfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
-xms1  pk    ib    hs    vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ two in series, 0.5 uA droop
-xms2  hs    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xch   pk    vss   sky130_fd_pr__cap_mim_m3_1 w=67 l=67                                            $ 9 pF, 1.3 mV ripple
+xms1  pk    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 1 uA droop, settles in 8 clocks
+xch   pk    vss   sky130_fd_pr__cap_mim_m3_1 w=61 l=61                                            $ 7.4 pF, 1.5% ripple
 
 * replica follower on the input common mode
 xra   inp   cm    vss   sky130_fd_pr__res_high_po_0p35 l=500                                  $ 0.5 MOhm, light load on the TIA

@@ -73,26 +73,20 @@ xme7  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd
 
 * thresholds above rep
 * The string current is sunk again at rep, so the replica follower carries none
-* of it. thhi-thlo is mostly CTAT and thlo-rep rises with temperature, which
-* offsets the detector deficit falling from 56 to 43 mV over -40 to 85 C.
+* of it. thhi-thlo is mostly CTAT and thlo-rep mostly PTAT, the mix that holds
+* both trip amplitudes while the detector deficit drifts with temperature.
 xms0  thhi  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ CTAT part of thhi-thlo
 xmu0  thhi  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT part of thhi-thlo
-xmu1  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ extra PTAT through rb only
+xmu1  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT through rb only
 xmu2  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmu3  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmu4  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmu5  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xms1  sc    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc0  sc    sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ returns the CTAT unit
 xmc1  rep   sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
 xmk0  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ returns the PTAT units
 xmk1  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmk2  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmk3  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmk4  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmk5  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xra   thhi  thlo  vss   sky130_fd_pr__res_high_po_0p35 l=6.6                                   $ 7.5 kOhm
-xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=7.3                                   $ 8.2 kOhm
+xra   thhi  thlo  vss   sky130_fd_pr__res_high_po_0p35 l=6.5                                   $ 7.4 kOhm
+xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=8.7                                   $ 9.6 kOhm
 
 * ----------------------------------------------------------------------------
 * wire loads (estimated, drop when drawn)
