@@ -16,10 +16,10 @@ The table lists the figures measured so far. Each comes from the schematic.
 
 | row | figure | corner | bench | status |
 |---|---|---|---|---|
-| loop_oscillates_typical | 9.987 MHz | tt | loop_start | met |
+| loop_oscillates_typical | 9.992 MHz | tt | loop_start | met |
 | startup_lock_cycles | 75.5 cycles | tt, no mismatch | loop_start | met at tt |
-| startup_amplitude | 0.607 Vpp | tt, no mismatch | loop_start | met at tt |
-| supply_current | 0.518 mA | tt | loop_start, from the transient | met |
+| startup_amplitude | 0.588 Vpp | tt, no mismatch | loop_start | met at tt |
+| supply_current | 0.516 mA | tt | loop_start, from the transient | met |
 | tia_transimpedance | 111.0 dBohm | tt | tia_ac | met at tt |
 | tia_tuning_range | 12.8 dB | tt | tia_ac | met at tt |
 | tia_input_noise | 0.165 pA/rtHz | tt | tia_noise | met at tt |
