@@ -12,20 +12,23 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures measured so far. Each comes from the schematic.
+The table lists the figures measured so far, all on the schematic. Worst-case figures come from
+the clean-clone `.ci/run` of 2026-12-22 (`signoff run`, corners tt, ss_cold and ff_hot); the
+loop figures come from `signoff sim ... loop_start --corner tt` of the same day.
 
-| row | figure | corner | bench | status |
+| row | figure | corners | bench | status |
 |---|---|---|---|---|
 | loop_oscillates_typical | 9.992 MHz | tt | loop_start | met |
-| startup_lock_cycles | 75.5 cycles | tt, no mismatch | loop_start | met at tt |
-| startup_amplitude | 0.588 Vpp | tt, no mismatch | loop_start | met at tt |
-| supply_current | 0.516 mA | tt | loop_start, from the transient | met |
-| tia_transimpedance | 111.0 dBohm | tt | tia_ac | met at tt |
-| tia_tuning_range | 12.8 dB | tt | tia_ac | met at tt |
-| tia_input_noise | 0.165 pA/rtHz | tt | tia_noise | met at tt |
-| bias_startup_time | 0.03 to 0.39 us | tt, ss_cold, ff_hot at -40 and 85 C | bias_start | met |
-
-The figures come from `signoff sim` runs of 2026-12-22 on the schematic.
+| startup_lock_cycles | 75.5 cycles | tt, no mismatch | loop_start | met at tt, fails at ss_cold |
+| startup_amplitude | 0.588 Vpp | tt, no mismatch | loop_start | met at tt, fails at ss_cold |
+| supply_current | 0.516 mA | tt, from the transient | loop_start | met |
+| tia_transimpedance | 109.4 dBohm worst | all three | tia_ac | met |
+| tia_tuning_range | 11.8 dB worst | all three | tia_ac | met |
+| tia_input_noise | 0.183 pA/rtHz worst | all three | tia_noise | met |
+| vref_phase_margin | 65.2 deg worst | all three | vref_loop | met |
+| bias_startup_time | 0.39 us worst | all three, -40 and 85 C | bias_start | met |
+| bias_startup_current | 7.44 uA worst | all three, -40 and 85 C | bias_start | met |
+| detector window | 0.448 to 0.668 Vpp, ratio 1.347 worst | all three, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
