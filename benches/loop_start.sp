@@ -53,6 +53,8 @@ save clk locked xdut.outp xdut.outn vsup#branch
 tran 0.5n 18u 0 1n
 
 * lock
+* A loop that never locks reads 1000 cycles, so its row fails rather than
+* losing the run's other figures.
 let tlock = 1000*100n
 meas tran tlock when v(locked)=0.9 rise=1
 let lock_cycles = tlock/100n
