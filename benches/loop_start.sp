@@ -4,7 +4,8 @@
 .include ../cells/antler_sustain.spice
 .include models/bvd_resonator.spice
 .include models/flop_load.spice
-.param vdd=1.8 gnoise={0.48e-12/sqrt(2*5n)}
+.param vdd=1.8 gprobe=1u fhp=1meg
+.csparam supply={vdd} fhp={fhp}
 
 * ----------------------------------------------------------------------------
 * Supply, 1 us ramp
@@ -20,15 +21,19 @@ xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
 xload  clk vdd 0 flop_load
 
 * Start-up noise. A seeded Gaussian sequence drives a transconductor into the
-* summing nodes with 0.48 pA/rtHz, the input noise that a .noise run of this
-* deck gave at 10 MHz and tt. The co-simulated calibrator runs only once per
-* ngspice process, so the .noise run can't precede the transient here.
-vnz    nz    0    dc 0 trrandom(2 5n 0 1 0)
-ginj   snsn  snsp nz 0 {gnoise}
+* summing nodes, and its gain is set from the noise run at this point. The
+* high-pass keeps the sequence's low-frequency part, which the circuit does
+* not make, from walking the summing nodes through the pseudo-resistors.
+vnz    nz    0    dc 0 ac 1 trrandom(2 5n 0 1 0)
+chp    nz    nzh  {1/(6.283185307*fhp*1k)}
+rhp    nzh   0    1k noisy=0
+ginj   snsn  snsp nzh 0 {gprobe}
 
 * ----------------------------------------------------------------------------
 * Calibrator, co-simulated
 * ----------------------------------------------------------------------------
+* The calibrator instance is added by loop_start_calibrated.cir. Without it,
+* the undriven code and flag nets read 0, as after reset.
 vclk   clkc  0    pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 vrst   rst_n 0    pwl(0 0 1u 0 1.001u {vdd})
 
@@ -38,7 +43,6 @@ vrst   rst_n 0    pwl(0 0 1u 0 1.001u {vdd})
 .model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim.vvp"]
 
 ain    [above below rst_n clkc] [above_d below_d rst_n_d clk_d] to_logic
-acal   [above_d below_d rst_n_d clk_d] [fail_d locked_d code3_d code2_d code1_d code0_d] calibrator
 aout   [fail_d locked_d code3_d code2_d code1_d code0_d] [fail locked code3_a code2_a code1_a code0_a] to_analog
 
 xbuf0  code0_a 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
@@ -49,6 +53,38 @@ xbuf3  code3_a 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 
+* The calibrated copy includes this deck, so this block runs again while that
+* copy loads. It then does nothing.
+if $?calibrated = 0
+set calibrated
+
+* ----------------------------------------------------------------------------
+* Start-up noise at code 0
+* ----------------------------------------------------------------------------
+* The supply is held at vdd, so that the noise is taken at the loop's DC
+* operating point with code 0.
+alter vsup dc = $&supply
+noise v(xdut.outp, xdut.outn) vnz lin 1 10meg 10meg
+let noise_pa_rthz = 1e12*inoise_spectrum*@ginj[gain]/sqrt(1 + (fhp/10meg)^2)
+echo "noise_pa_rthz = $&noise_pa_rthz"
+
+* The density is referred to vnz, ahead of the high-pass, so the gain that
+* restores it needs no correction for the filter.
+let injection = inoise_spectrum*@ginj[gain]/sqrt(2*5n)
+set injection = $&injection
+
+* ----------------------------------------------------------------------------
+* Start-up transient with the calibrator
+* ----------------------------------------------------------------------------
+* d_cosim starts Icarus once per ngspice process, and every analysis after a
+* circuit's first sets that circuit up again, which would start it twice. So
+* the transient runs as the first analysis of a copy with the calibrator.
+source benches/loop_start_calibrated.cir
+alter ginj gain = $injection
+
+* KLU takes about a sixth off the transient's CPU time. It is kept out of the
+* noise run, which it breaks.
+option klu
 save clk locked xdut.outp xdut.outn vsup#branch
 tran 0.5n 18u 0 1n
 
@@ -71,5 +107,9 @@ meas tran amp_vppd pp vdiff from=16u to=18u
 meas tran isup avg i(vsup) from=16u to=18u
 let idd_ma = -isup*1e3
 echo "idd_ma = $&idd_ma"
+
+* run statistics
+rusage traniter tranpoints accept rejected
+end
 .endc
 .end

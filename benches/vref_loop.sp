@@ -23,31 +23,32 @@ rsp   cm    inp   3k
 rsn   cm    inn   3k
 xpk   inp   inn   pk    rep   ibk  vdd 0 peakdet
 
-* reference with the limiter idrv termination and comparator gates
-xvr   rep   thlo  thhi  idrv  ibr  vdd 0 vref
+* reference core with the limiter idrv termination and comparator gates
+xvr   rep   thlo  thhi  idrv  vr   vs   ibr  vdd 0 vref_core
 xmd0  idrv  idrv  0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd1  idrv  idrv  0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ctlo  thlo  0     0.4p
 cthi  thhi  0     0.4p
 
-* Tian probe current at the driven side of the 0 V break inside vref
-iinj  0     xvr.vr dc 0 ac 0
+* Tian probe, OTA input gate against the node that drives it
+vloop vr    vs    dc 0 ac 0
+iinj  0     vr    dc 0 ac 0
 
 .control
 set num_threads=1
 
 * voltage injection
-alter v.xvr.vloop acmag=1
+alter vloop acmag=1
 ac dec 40 1k 1g
-let vx1 = v(xvr.vr)
-let ix1 = i(v.xvr.vloop)
+let vx1 = v(vr)
+let ix1 = i(vloop)
 
 * current injection
-alter v.xvr.vloop acmag=0
+alter vloop acmag=0
 alter iinj acmag=1
 ac dec 40 1k 1g
-let vx2 = v(xvr.vr)
-let ix2 = i(v.xvr.vloop)
+let vx2 = v(vr)
+let ix2 = i(vloop)
 
 * loop gain and margin
 let t     = -1/(1-1/(2*(ac1.ix1*vx2-ac1.vx1*ix2)+ac1.vx1+ix2))

@@ -2,6 +2,16 @@
 * tia.spice    Capacitive-feedback differential TIA with gain bank
 * ----------------------------------------------------------------------------
 .subckt tia inp inn outp outn code0 code1 code2 code3 ib vdd vss
+xcore inp inn inp inn outp outn cmc cmc code0 code1 code2 code3 ib vdd vss tia_core
+.ends tia
+
+* ----------------------------------------------------------------------------
+* tia_core    Amplifier, CMFB and feedback with both loops open
+* ----------------------------------------------------------------------------
+* The pair gates (gp, gn) and the folding-source gates (cmg) come out apart
+* from the nets that drive them, so tia_loop can break the differential and
+* common-mode loops without a probe inside the cell. The tia cell joins them.
+.subckt tia_core inp inn gp gn outp outn cmc cmg code0 code1 code2 code3 ib vdd vss
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -33,19 +43,19 @@ xcvcm vcm   vss              sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ bypass hol
 * ----------------------------------------------------------------------------
 * Input pair and tail
 * ----------------------------------------------------------------------------
-xm1   fn    inp   tail  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.25 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 60 uA near weak inversion, small gate for loop gain
-xm2   fp    inn   tail  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.25 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xm1   fn    gp    tail  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.25 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ 60 uA near weak inversion, small gate for loop gain
+xm2   fp    gn    tail  vss  sky130_fd_pr__nfet_01v8 w=16  l=0.25 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xmt   tail  ib    vss   vss  sky130_fd_pr__nfet_01v8 w=24  l=1    ad=6.96 as=6.96 pd=48.6 ps=48.6   $ 12 x reference, 120 uA
 
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
-xm3   fn    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5  ad=6.38 as=6.38 pd=44.6 ps=44.6   $ 110 uA, set by the CMFB diode
-xm4   fp    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5  ad=6.38 as=6.38 pd=44.6 ps=44.6
+xm3   fn    cmg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5  ad=6.38 as=6.38 pd=44.6 ps=44.6   $ 110 uA, set by the CMFB diode
+xm4   fp    cmg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=22  l=0.5  ad=6.38 as=6.38 pd=44.6 ps=44.6
 xm5   outp  vbp   fn    vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ pfet cascode
 xm6   outn  vbp   fp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xm7   outp  vbn   sn    vss  sky130_fd_pr__nfet_01v8 w=10  l=0.3  ad=2.9  as=2.9  pd=20.6 ps=20.6   $ nfet cascode
-xm8   outn  vbn   sp    vss  sky130_fd_pr__nfet_01v8 w=4   l=0.3  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8   outn  vbn   sp    vss  sky130_fd_pr__nfet_01v8 w=10  l=0.3  ad=2.9  as=2.9  pd=20.6 ps=20.6
 xm9   sn    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=8   l=1    ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 40 uA sink
 xm10  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=8   l=1    ad=2.32 as=2.32 pd=16.6 ps=16.6
 
@@ -133,7 +143,7 @@ cwop  outp  vss  6f
 cwon  outn  vss  6f
 cwfb1 outp  inp  1f
 cwfb2 outn  inn  1f
-.ends tia
+.ends tia_core
 
 * ----------------------------------------------------------------------------
 * tia_switch    Break-before-make switches of one bank bit

@@ -2,6 +2,16 @@
 * vref.spice    Vbe plus PTAT reference, drive current, thresholds
 * ----------------------------------------------------------------------------
 .subckt vref rep thlo thhi idrv ib vdd vss
+xcore rep   thlo  thhi  idrv  vr    vr    ib    vdd   vss   vref_core
+.ends vref
+
+* ----------------------------------------------------------------------------
+* vref_core    Reference with the OTA loop open
+* ----------------------------------------------------------------------------
+* The OTA input gate (vs) comes out apart from the node that drives it (vr),
+* so vref_loop can break the loop without a probe inside the cell. The vref
+* cell joins them.
+.subckt vref_core rep thlo thhi idrv vr vs ib vdd vss
 
 * bias mirrors, 1 uA units
 xmb0  ib    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ ib diode, long for 1 uA units
@@ -37,12 +47,11 @@ xq1   vss   vss   ve    sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * ota
 * The input pair is nfet because ve reaches 0.88 V cold and the pfet threshold
-* is near 1 V, and vloop is the 0 V break point of the stability bench.
+* is near 1 V.
 xm1   od    vs    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ tail stays above 0.15 V at ve 0.6 V hot
 xm2   pg    ve    tail  vss sky130_fd_pr__nfet_01v8 w=4 l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm3   od    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm4   pg    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-vloop vr    vs    0
 xcc   pg    vr    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 200 fF Miller, splits the pg and vr poles
 
 * vbe over r, matched to the limiter load
@@ -97,4 +106,4 @@ cwid  idrv  vss   20f
 cwtl  thlo  vss   10f
 cwth  thhi  vss   10f
 
-.ends vref
+.ends vref_core

@@ -23,6 +23,45 @@ Design failures
    tails now mirror idrv.
 10. Detector settling. A 0.5 uA droop on 9 pF left 7.7 mV after 800 ns. It is now 1 uA on 7.4 pF,
     with the thresholds fitted again.
-11. Calibrator co-simulation. A .noise analysis before the transient started the Icarus process,
-    which can run only once, so the calibrator stayed idle in the transient. The start-up noise
-    density is now a parameter taken from an earlier .noise run.
+11. Calibrator co-simulation. A .noise analysis before the transient left the calibrator idle.
+    ngspice sets a circuit up again for every analysis after its first, which makes d_cosim start
+    a second Icarus instance, and Icarus runs only once in a process. loop_start now takes the
+    noise in a circuit without the calibrator and runs the transient as the first analysis of a
+    copy that adds it.
+12. TIA cascode halves. The nfet cascodes differed between halves (w = 10 against w = 4), so the
+    halves' output impedance differed in a fully differential core. Both are now w = 10.
+13. Reference loop probe. The 0 V loop-break source of the stability bench sat inside the vref
+    cell. The cell now wraps vref_core, whose OTA input gate is a port of its own, and the probe
+    sits in the bench. The TIA is split the same way for its two loops.
+14. CMFB margin at ff_hot. tia_loop gives 39.5 degrees at code 15. The CMFB diode drives the gates
+    of both wide folding sources, which puts a pole at 100 to 150 MHz, next to the common-mode
+    crossover at 136 MHz. On a copy of the bench, 20 uA CMFB tails, diodes twice as wide and
+    l = 1 sense pairs gave 58.8 degrees at ff_hot, but left the CMFB tail further in triode at
+    ss_cold. The change is not applied yet, because the CMFB and its reference are reworked for
+    the ss_cold common-mode oscillation.
+15. THD bench start. A sine switched on at full amplitude left a differential output offset as
+    large as the swing, held by the pseudo-resistors, which gave h2 of -47 dBc. The drive now
+    ramps up over five whole periods and leaves no net charge on Cf.
+16. Summing-node DC level. The pseudo-resistors pass about 1 fA, far less than the bank switches'
+    junction leakage (about 1 pA at 85 C) and ngspice's gmin (1 pS a junction), so the operating
+    point of the summing nodes is set by leakage and gmin, not by the circuit. With gmin at 1 fS
+    they settle at 0.77 V at tt and 0.45 V at ff_hot, where the input pair's tail leaves
+    saturation. Open: the circuit must set this level itself.
+17. THD at ss_cold, code 15. tia_thd reads -23 dBc. The summing nodes sit at 0.81 V, so the input
+    pair's tail is in triode (55 mV) and each half runs at 28 uA instead of 60 uA. Open, with the
+    summing-node level.
+18. Code step at ff_hot. tia_codestep reads 33.4 mV. The summing nodes start 192 mV below vcm, so
+    each bank unit switched in carries its plate's charge from vcm and the common mode ratchets
+    toward vcm. Holding the summing nodes at vcm through 1 GOhm on a copy of the bench cut the
+    worst step to 10.4 mV. Open, with the summing-node level.
+19. CMFB rectification. At tt and code 0 the output common mode carries 80 mV at 20 MHz and drops
+    56 mV at DC, and vcm ripples 27 mV, because its bypass is 0.5 pF against the 3.7 pF that the
+    parked plates need. Open.
+20. White start-up stimulus. The seeded sequence was white down to DC, about 70 times the loop's
+    own noise at 100 kHz, and the pseudo-resistors integrated it into a 73 mV output offset and a
+    drifting amplitude. A 1 MHz high-pass ahead of the injection brought the offset to 2 mV.
+21. Ramped supply in the noise run. A dc value on the ramped supply source also set the
+    transient's starting point. The noise circuit alone now alters the supply to vdd.
+22. Transient accuracy. A 2 ns maximum step moved the amplitude by 1.1% and trtol = 7 stopped the
+    transient at 3.15 us, so loop_start keeps a 1 ns step and the default trtol. KLU takes about a
+    sixth off its time.

@@ -1,0 +1,225 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Scope
+--------
+
+The plan of antler-sustain was reviewed three times by readers who had no part in it. The first
+round worked cases through the plan by hand, the second read the first whole-loop simulation at
+every corner, and the third recomputed the revised plan's budgets from the kit's mismatch
+coefficients. Each finding below is a failing case that was shown, not suspected. The plan carries
+every fix. The last column says what covers the finding in this tree today; a finding whose cover
+is not built yet is open and stands in ``signoff/pending``.
+
+2. First round, by calculation
+------------------------------
+
+The first round found the following faults in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - At ss_cold the code-0 amplitude was about 0.36 Vppd, under the lower trip, so the loop
+       would never arm. At ff_hot about 1.1 Vppd needed four code steps and lock at 158 cycles.
+       The drive swing was PTAT and the RC loss and Cf moved with the corners.
+     - RC network between the limiter's stages, so the output stage limits after it. Output tail
+       idrv = Vref / R with R matched to the load. Typical code-0 amplitude 0.65 Vppd.
+     - ``limiter_drive`` (drive swing at each corner); ``loop_start`` at tt is met, at ss_cold and
+       ff_hot open
+   * - R2
+     - serious
+     - An off bank plate parked at vss and switched onto the 1.0 V summing node pulled the input
+       common mode down 60 to 175 mV a step, and the pseudo-resistor needs over 15 us to restore
+       it. Buffer skew on a 7 to 8 step adds glitch codes.
+     - Off plates return to the common-mode reference. Break-before-make switches. All four bits
+       change on one clock edge.
+     - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down);
+       ``loop_start``
+   * - R3
+     - serious
+     - The full-wave peak detector reads low by a PTAT deficit (about 50 mV at 27 C), so a
+       temperature-stable threshold trips at amplitudes that move -7.5% to +6% over temperature
+       and leave the 0.4 to 0.7 Vppd window.
+     - Thresholds from the PNP reference less a PTAT part sized to the deficit. Follower,
+       replica and comparator devices sized from the kit's mismatch. Their gate load counted in
+       the TIA's.
+     - ``det_trip`` at -40 and 85 C and 1.62 and 1.98 V (window inside 0.4 to 0.7 Vppd, ratio at
+       least 1.3); ``startup_amplitude``
+   * - R4
+     - serious
+     - The noise bench counted the motional resistors' own noise (0.235 pA/rtHz a half at
+       300 kOhm), and the differential current was not defined, so the verdict rested on a
+       factor of 2.
+     - i_d = i_p - i_n, so v_d / i_d is the transimpedance of each half. Motional resistors
+       noiseless in the bench. TIA budget 0.15 pA/rtHz.
+     - ``tia_noise`` with its calibration case (a known resistor reads sqrt(4kT/R) within 2%)
+   * - R5
+     - serious
+     - The model took the RC network from nominal values while its lag moves +5 and -7 degrees
+       with the poly and MIM corners, so the agreement row fails on that term alone.
+     - The model's limiter and RC figures come from a run at the same corner loaded by the
+       resonator. The transistor side comes from its own open-loop run of the whole chain.
+     - ``loop_model``, not built yet
+   * - R6
+     - serious
+     - At Q = 10,000 the envelope needs about 11,000 clocks to reach the lower trip, but a
+       1,024-clock timeout flagged fail first and froze code 0.
+     - Start-up timeout of 65,536 clocks. The model reports time to threshold against Q.
+     - ``logic/calibrator.sv`` has the 65,536-clock timeout; ``calibrator_sim`` case, not built
+       yet
+   * - R7
+     - serious
+     - A reset while the loop oscillates leaves below low, so an edge-armed calibrator never
+       checks. A glitch on below while the bias settles arms the checks early.
+     - Idle 32 clocks after reset. Synchronisers reset to below = 1. Arm on the level (below
+       low on two clocks). Fail judged only at checks and by the timeout.
+     - ``logic/calibrator.sv`` and ``loop_start`` at tt; ``calibrator_sim`` cases, not built yet
+   * - R8
+     - minor
+     - The two comparators shared one 10 uA bias output and split it about 53/47.
+     - Seven bias outputs, one for each comparator.
+     - ``cells/bias.spice`` and ``cells/antler_sustain.spice`` (seven outputs, one a
+       comparator); ``det_trip`` biases each comparator from its own output
+   * - R9
+     - minor
+     - With 14 fF of feedback parasitic the code-0 transimpedance at cap high was 108.0 dBOhm
+       and the tuning range at cap low 11.2 dB, short of the plan though inside the rows.
+     - Parasitic feedback capacitance at code 0 at most 8 fF. Margins stated at the cap corners.
+     - ``tia_ac`` at ss_cold and ff_hot
+   * - R10
+     - minor
+     - The RC network moves +5/-7 degrees, the limiter +-3.5 and the TIA +-2, so a +-10 degree
+       loop-phase budget cannot hold. The pull stays within 0.52% at Q = 20.
+     - Loop-phase budget of +-12 degrees.
+     - ``loop_start`` clock_mhz at every corner; met at tt, open at ss_cold and ff_hot
+
+Two points were checked and found sound: the loop phase closes at zero with each TIA half
+inverting from its input to its same-named output, and the lock count n0 + 16 (k + 2) is right.
+
+3. Second round, on the first simulated loop
+--------------------------------------------
+
+The second round ran the first whole loop at every corner and with mismatch. Its findings are
+measured. The circuit repairs they call for are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - serious
+     - At ss_cold the TIA's common mode oscillates at 2.39 MHz through the parked bank plates
+       on the common-mode reference, and the DC-coupled limiter's stage-1 tail sits at 88 mV,
+       so the chain's loop gain is 0.15 and nothing grows.
+     - Reference impedance at most a tenth of the parked plates' from 1 to 20 MHz. CMFB sense
+       linear over the swing. Limiter AC-coupled with its own input common mode.
+     - ``tia_loop`` CMFB margin at every code with the real reference and parked plates;
+       ``loop_open`` and ``loop_start`` at ss_cold, not built yet
+   * - R12
+     - serious
+     - At ff_hot the TIA output's DC differential offset grows from +25 to +114 mV after the
+       first code step, and the limiter latches at 11 us. The summing nodes sit 0.3 V above the
+       output common mode.
+     - AC coupling into the limiter. The cause of the summing-node level removed. Offset at
+       most 10 mV and summing nodes within 50 mV of the output common mode.
+     - ``loop_start`` offset and summing-node rows, not built yet
+   * - R13
+     - serious
+     - At tt with mismatch the loop oscillates at 0.60 Vppd but the calibrator never arms,
+       because threshold current returns through rep and moves it 20 mV (0.12 Vppd of window).
+     - Replica and peak followers at equal current. No net current into rep. Larger detector
+       gain.
+     - ``det_trip`` mismatch samples and ``loop_start`` samples, not built yet
+   * - R14
+     - serious
+     - At Q = 10,000 the checks 16 and 32 clocks after arming read a still-rising amplitude in
+       the window and lock at code 0, which settles at 0.80 Vppd.
+     - A settle input that doubles the check interval up to 16,384 clocks. The model judges
+       lock on the settled amplitude.
+     - ``calibrator_sim`` case at Q = 10,000 and ``lock_range``, not built yet
+   * - R15
+     - serious
+     - A comparator chattering near a threshold is missed or seen at every check by the phase
+       of one clock.
+     - Each flag judged over the second half of its interval.
+     - ``calibrator_sim`` chatter cases, not built yet
+   * - R16
+     - minor
+     - The TIA's nfet cascodes differed between halves (w = 10 against w = 4).
+     - Both halves alike, device for device.
+     - ``cells/tia.spice`` (both cascodes w = 10); the drawn TIA's LVS, not built yet
+   * - R17
+     - minor
+     - A results table called start-up met at tt while three of four mismatch samples never
+       locked.
+     - Each figure names its corner, its sample set and the run that made it.
+     - ``README.md`` results table
+
+4. Third round, on the revised plan
+-----------------------------------
+
+The third round recomputed the revised plan by hand. Its fixes are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R18
+     - serious
+     - The detector's 3-sigma offset (5.4 mV) at 0.17 mV per mVpp is 6.9% of the lower trip,
+       and the window ratio falls to 1.23.
+     - Comparator pair and mirror of at least 400 um2. Detector gain near the full-wave limit.
+       Each trip within +-5% in quadrature.
+     - ``det_trip`` mismatch rows; 100-sample make target, not built yet
+   * - R19
+     - serious
+     - The pseudo-resistors carry the output swing and their mismatch rectifies it, giving 12 to
+       30 mV of differential offset sigma.
+     - Pseudo-resistors' far ends on a slow DC servo. Amplitude read so that an offset cancels.
+     - ``loop_start`` offset row; ``det_trip`` with a 30 mV offset, not built yet
+   * - R20
+     - serious
+     - The detector droops 6.8 mV between peaks, so at ss_cold the first check can see below
+       at code 0, and the effective window is narrower than a code step.
+     - Above counts on any clock of the half-interval, below only on every clock. A reversing
+       step flags fail.
+     - ``calibrator_sim`` cases, not built yet
+   * - R21
+     - minor
+     - Both outputs' parked plates load the reference with 363 fF at cap high, so a 3 pF bypass
+       is only eight times it.
+     - At least 3.7 pF, or a buffer.
+     - ``tia_loop`` CMFB margin
+   * - R22
+     - minor
+     - The bank switch is make-before-break on a falling bit.
+     - Break-before-make on both edges.
+     - ``tia_codestep`` steps down as well as up
+   * - R23
+     - minor
+     - A pseudo-resistor of 100 MOhm moves 160 fF by 4 mV/us at most, so the summing-node level
+       after power-up comes from charge sharing during the ramp.
+     - The circuit sets the summing-node level before the calibrator arms.
+     - ``loop_start`` summing-node row, not built yet

@@ -12,23 +12,30 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures measured so far, all on the schematic. Worst-case figures come from
-the clean-clone `.ci/run` of 2026-12-22 (`signoff run`, corners tt, ss_cold and ff_hot); the
-loop figures come from `signoff sim ... loop_start --corner tt` of the same day.
+The table lists the figures measured so far, all on the schematic, from `signoff run
+signoff/antler.toml` of 2026-12-22 over the corners tt, ss_cold and ff_hot, each with four
+fixed-seed mismatch samples where the row asks for them. A worst figure names the corner where it
+falls.
 
-| row | figure | corners | bench | status |
+| row | figure | where | bench | status |
 |---|---|---|---|---|
-| loop_oscillates_typical | 9.992 MHz | tt | loop_start | met |
-| startup_lock_cycles | 75.5 cycles | tt, no mismatch | loop_start | met at tt, fails at ss_cold |
-| startup_amplitude | 0.588 Vpp | tt, no mismatch | loop_start | met at tt, fails at ss_cold |
-| supply_current | 0.516 mA | tt, from the transient | loop_start | met |
-| tia_transimpedance | 109.4 dBohm worst | all three | tia_ac | met |
-| tia_tuning_range | 11.8 dB worst | all three | tia_ac | met |
-| tia_input_noise | 0.183 pA/rtHz worst | all three | tia_noise | met |
-| vref_phase_margin | 65.2 deg worst | all three | vref_loop | met |
-| bias_startup_time | 0.39 us worst | all three, -40 and 85 C | bias_start | met |
-| bias_startup_current | 7.44 uA worst | all three, -40 and 85 C | bias_start | met |
-| detector window | 0.448 to 0.668 Vpp, ratio 1.347 worst | all three, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
+| loop_oscillates_typical | 9.984 MHz | tt | loop_start | met |
+| loop_oscillates | 9.984 MHz at tt, 10.046 at ff_hot | no clock at ss_cold | loop_start | open |
+| startup_lock_cycles | 75.5 cycles at tt, 91.5 at ff_hot | tt samples 1 to 3 and ss_cold never lock | loop_start | open |
+| startup_amplitude | 0.627 Vppd at tt, 0.633 at ff_hot | ff_hot samples 1 to 3 end at 0.78 Vppd | loop_start | open |
+| supply_current | 0.519 mA, from the transient | tt | loop_start | met |
+| tia_transimpedance | 109.4 dBOhm | ss_cold | tia_ac | met |
+| tia_tuning_range | 11.8 dB | ss_cold | tia_ac | met |
+| tia_input_noise | 0.182 pA/rtHz | ss_cold | tia_noise | met |
+| tia_thd | -40.3 dBc at tt code 0, -23.0 at ss_cold code 15 | ss_cold | tia_thd | open |
+| tia_phase_margin | 73.2 deg, worst of 16 codes | ss_cold | tia_loop | met |
+| tia_cmfb_phase_margin | 58.7 deg at tt, 39.5 at ff_hot code 15 | ff_hot | tia_loop | open |
+| vref_phase_margin | 65.2 deg | ff_hot | vref_loop | met |
+| bias_startup_time | 0.39 us | ss_cold, -40 C | bias_start | met |
+| bias_startup_current | 7.44 uA | ss_cold, -40 C | bias_start | met |
+| tia_code_step_cm (project) | 16.7 mV at tt, 33.4 at ff_hot | ff_hot | tia_codestep | open |
+| detector window (project) | 0.448 to 0.668 Vppd, ratio 1.347 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
+| noise_method_calibration (project) | within 0.0002% | every corner | tia_noise | met |
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
