@@ -7,6 +7,7 @@
 .include ../cells/peakdet.spice
 .include ../cells/vref.spice
 .include models/bvd_resonator.spice
+.include models/tia_bench.spice
 .param vdd=1.8
 
 * supply and bias
@@ -44,17 +45,8 @@ xbuf3  c3a 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
 
 * TIA with the resonator's sense impedance and the loop's loads
 xtia   snsp snsn outp outn c0 c1 c2 c3 ib_tia vdd 0 tia
-xres   drvp drvn snsp snsn bvd_resonator noisy=0
-rdrvp  drvp  vdrv 11k
-rdrvn  drvn  vdrv 11k
-vdrv   vdrv  0    {vdd-0.1}
-
-* The limiter drives a resonator of its own, so the loop stays open.
-xlim   outp outn limp limn dlp dln ib_lim idrv vdd 0 limiter
-xresl  dlp dln vgnd vgnd bvd_resonator noisy=0
-vgnd   vgnd  0    {0.555*vdd}
-xpkd   outp outn pk rep ib_pkd vdd 0 peakdet
-xref   rep thlo thhi idrv ib_ref vdd 0 vref
+xsrc   snsp snsn 0 tia_source
+xload  outp outn ib_lim ib_pkd ib_ref vdd 0 tia_loads
 
 .control
 set num_threads=1

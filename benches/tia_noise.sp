@@ -7,6 +7,7 @@
 .include ../cells/peakdet.spice
 .include ../cells/vref.spice
 .include models/bvd_resonator.spice
+.include models/tia_bench.spice
 .param vdd=1.8 code=0 rcal=20k
 
 * supply and bias
@@ -15,28 +16,12 @@ rsup   sup   vdd  1
 xbias  vdd 0 ib_tia ib_lim ib_pkd ib_ref ib_cmplo ib_cmphi ib_slc bias
 
 * code bits through kit buffers
-vc0    c0a   0    {vdd*(code-2*floor(code/2))}
-vc1    c1a   0    {vdd*(floor(code/2)-2*floor(code/4))}
-vc2    c2a   0    {vdd*(floor(code/4)-2*floor(code/8))}
-vc3    c3a   0    {vdd*floor(code/8)}
-xbuf0  c0a 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
-xbuf1  c1a 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
-xbuf2  c2a 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
-xbuf3  c3a 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xcode  c0 c1 c2 c3 vdd 0 code_bits code={code}
 
 * TIA with the resonator's sense impedance and the loop's loads
 xtia   snsp snsn outp outn c0 c1 c2 c3 ib_tia vdd 0 tia
-xres   drvp drvn snsp snsn bvd_resonator noisy=0
-rdrvp  drvp  vdrv 10k
-rdrvn  drvn  vdrv 10k
-vdrv   vdrv  0    {vdd-0.1}
-
-* The limiter drives a resonator of its own, so the loop stays open.
-xlim   outp outn limp limn dlp dln ib_lim idrv vdd 0 limiter
-xresl  dlp dln vgnd vgnd bvd_resonator noisy=0
-vgnd   vgnd  0    {0.555*vdd}
-xpkd   outp outn pk rep ib_pkd vdd 0 peakdet
-xref   rep thlo thhi idrv ib_ref vdd 0 vref
+xsrc   snsp snsn 0 tia_source
+xload  outp outn ib_lim ib_pkd ib_ref vdd 0 tia_loads
 
 * Calibration circuit. A resistor from a second summing node to its reference
 * makes current noise of density sqrt(4kT/rcal), read through the same method.
