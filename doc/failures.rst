@@ -33,7 +33,7 @@ Design failures
 13. Reference loop probe. The 0 V loop-break source of the stability bench sat inside the vref
     cell. The cell now wraps vref_core, whose OTA input gate is a port of its own, and the probe
     sits in the bench. The TIA is split the same way for its two loops.
-14. CMFB margin at ff_hot. tia_loop gives 39.5 degrees at code 15. The CMFB diode drives the gates
+14. CMFB margin at ff_hot. tia_loop gives 39.7 degrees at code 15. The CMFB diode drives the gates
     of both wide folding sources, which puts a pole at 100 to 150 MHz, next to the common-mode
     crossover at 136 MHz. On a copy of the bench, 20 uA CMFB tails, diodes twice as wide and
     l = 1 sense pairs gave 58.8 degrees at ff_hot, but left the CMFB tail further in triode at

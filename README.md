@@ -12,8 +12,8 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures measured so far, all on the schematic, from `signoff run
-signoff/antler.toml` of 2026-12-22 over the corners tt, ss_cold and ff_hot, each with four
+The table lists the figures measured so far, all on the schematic, from the clean-clone `.ci/run`
+(`signoff run signoff/antler.toml`) of 2026-12-22 over the corners tt, ss_cold and ff_hot, with four
 fixed-seed mismatch samples where the row asks for them. A worst figure names the corner where it
 falls.
 
@@ -26,10 +26,10 @@ falls.
 | supply_current | 0.519 mA, from the transient | tt | loop_start | met |
 | tia_transimpedance | 109.4 dBOhm | ss_cold | tia_ac | met |
 | tia_tuning_range | 11.8 dB | ss_cold | tia_ac | met |
-| tia_input_noise | 0.182 pA/rtHz | ss_cold | tia_noise | met |
+| tia_input_noise | 0.183 pA/rtHz | ss_cold | tia_noise | met |
 | tia_thd | -40.3 dBc at tt code 0, -23.0 at ss_cold code 15 | ss_cold | tia_thd | open |
 | tia_phase_margin | 73.2 deg, worst of 16 codes | ss_cold | tia_loop | met |
-| tia_cmfb_phase_margin | 58.7 deg at tt, 39.5 at ff_hot code 15 | ff_hot | tia_loop | open |
+| tia_cmfb_phase_margin | 58.9 deg at tt, 39.7 at ff_hot code 15 | ff_hot | tia_loop | open |
 | vref_phase_margin | 65.2 deg | ff_hot | vref_loop | met |
 | bias_startup_time | 0.39 us | ss_cold, -40 C | bias_start | met |
 | bias_startup_current | 7.44 uA | ss_cold, -40 C | bias_start | met |
