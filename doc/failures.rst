@@ -1,6 +1,10 @@
 Design failures
 ===============
 
+Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
+corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Figures marked as
+from a copy of a bench come from a run of that copy, which is not kept.
+
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
    8x nfet. An nfet cascode with its own low-voltage gate bias brought it to 0.2% per 100 mV.
 2. TIA folding sources. The pfet_01v8 needs about 1.2 V of gate drive at 110 uA, so the folding

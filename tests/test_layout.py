@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("bias", "tia", "limiter", "peakdet", "vref", "comparator", "slicer")
-SOURCE = re.compile(r"^[vebfghi]", re.IGNORECASE)
+SOURCE = re.compile(r"^[abefghiv]", re.IGNORECASE)
 
 
 def device_lines(text):
@@ -51,8 +51,9 @@ def test_every_mosfet_has_junction_areas(path):
 
 
 def test_source_finder_sees_a_probe():
-    text = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\nvloop vr vs 0\n* v comment\n"
-    assert ideal_sources(text) == ["vloop vr vs 0"]
+    text = ("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\nvloop vr vs 0\n* v comment\n"
+            "abridge [a] [b] to_logic\n")
+    assert ideal_sources(text) == ["vloop vr vs 0", "abridge [a] [b] to_logic"]
 
 
 def test_junction_finder_sees_a_missing_area():

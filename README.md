@@ -20,10 +20,10 @@ falls.
 | row | figure | where | bench | status |
 |---|---|---|---|---|
 | loop_oscillates_typical | 9.984 MHz | tt | loop_start | met |
-| loop_oscillates | 9.984 MHz at tt, 10.046 at ff_hot | no clock at ss_cold | loop_start | open |
-| startup_lock_cycles | 75.5 cycles at tt, 91.5 at ff_hot | tt samples 1 to 3 and ss_cold never lock | loop_start | open |
-| startup_amplitude | 0.627 Vppd at tt, 0.633 at ff_hot | ff_hot samples 1 to 3 end at 0.78 Vppd | loop_start | open |
-| supply_current | 0.519 mA, from the transient | tt | loop_start | met |
+| loop_oscillates | 9.984 MHz at tt, 10.046 at ff_hot, no mismatch | no clock at ss_cold | loop_start | open |
+| startup_lock_cycles | 75.5 cycles at tt, 91.5 at ff_hot, no mismatch; 75.5 to 91.5 in tt sample 4 and ff_hot samples 1 to 4 | tt samples 1 to 3 and every ss_cold run never lock | loop_start | open |
+| startup_amplitude | 0.627 Vppd at tt, 0.633 at ff_hot, no mismatch; 0.605 in tt sample 4 | ff_hot samples 1 to 3 end at 0.77 to 0.78 Vppd | loop_start | open |
+| supply_current | 0.519 mA, from the transient | tt, no mismatch | loop_start | met |
 | tia_transimpedance | 109.4 dBOhm | ss_cold | tia_ac | met |
 | tia_tuning_range | 11.8 dB | ss_cold | tia_ac | met |
 | tia_input_noise | 0.183 pA/rtHz | ss_cold | tia_noise | met |
