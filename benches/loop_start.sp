@@ -85,7 +85,7 @@ alter ginj gain = $injection
 * KLU takes about a sixth off the transient's CPU time. It is kept out of the
 * noise run, which it breaks.
 option klu
-save clk locked xdut.outp xdut.outn vsup#branch
+save clk locked xdut.outp xdut.outn snsp snsn vsup#branch
 tran 0.5n 18u 0 1n
 
 * lock
@@ -102,6 +102,18 @@ let clock_mhz = 10/tten/1e6
 echo "clock_mhz = $&clock_mhz"
 let vdiff = v(xdut.outp) - v(xdut.outn)
 meas tran amp_vppd pp vdiff from=16u to=18u
+
+* TIA output offset and summing-node level after lock
+* Both are means over 20 periods, so the signal drops out.
+let out_cm = (v(xdut.outp) + v(xdut.outn))/2
+let sum_cm = (v(snsp) + v(snsn))/2
+meas tran out_offset avg vdiff from=16u to=18u
+meas tran out_level avg out_cm from=16u to=18u
+meas tran sum_level avg sum_cm from=16u to=18u
+let tia_offset_mv = 1e3*abs(out_offset)
+let sum_level_mv  = 1e3*(sum_level - out_level)
+echo "tia_offset_mv = $&tia_offset_mv"
+echo "sum_level_mv = $&sum_level_mv"
 
 * supply current after lock
 meas tran isup avg i(vsup) from=16u to=18u

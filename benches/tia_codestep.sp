@@ -50,24 +50,24 @@ xload  outp outn ib_lim ib_pkd ib_ref vdd 0 tia_loads
 
 .control
 set num_threads=1
-save snsp snsn xtia.xcore.vcm
+save snsp snsn xtia.xcore.cms
 tran 1n 32u 0 5n
-linearize v(snsp) v(snsn) v(xtia.xcore.vcm)
+linearize v(snsp) v(snsn) v(xtia.xcore.cms)
 let cm = (v(snsp) + v(snsn))/2
 
 * level before the first step
-* The op sets the summing nodes by leakage alone, so that level must hold still
-* up to the first step before any move is read against it.
+* The level must hold still up to the first step before any move is read
+* against it. The offset is taken against cms, where the parked plates wait.
 let lead  = (time gt 0.5u) * (time lt 1.95u)
 let early = (time gt 0.5u) * (time lt 0.6u)
 let late  = (time gt 1.85u) * (time lt 1.95u)
 let drift = mean(late*cm)/mean(late) - mean(early*cm)/mean(early)
 let cm_lead_drift_mv  = 1e3*drift
-let cm_lead_offset_mv = 1e3*mean(lead*(cm - v(xtia.xcore.vcm)))/mean(lead)
+let cm_lead_offset_mv = 1e3*mean(lead*(cm - v(xtia.xcore.cms)))/mean(lead)
 
 * Move on each step. The level before a step is averaged from 250 to 50 ns
 * ahead of it and the level after from 400 to 600 ns behind it, past the
-* switching and the recovery of vcm (about 100 ns). Both windows are far
+* switching and the recovery of cms (about 100 ns). Both windows are far
 * shorter than the pseudo-resistors' time constant, microseconds or more.
 let move      = vector(31)*0
 let excursion = vector(31)*0
@@ -112,9 +112,9 @@ echo "cm_worst_step = $&cm_worst_step"
 echo "cm_excursion_max_mv = $&cm_excursion_max_mv"
 echo "cm_step_max_mv = $&cm_step_max_mv"
 
-* Summing-node level on junction leakage alone. ngspice puts gmin (1 pS) across
-* every junction, which outweighs the pseudo-resistors' conductance, so the op
-* is repeated with gmin at 1 fS and the shift of the level is printed.
+* ngspice puts gmin (1 pS) across every junction. The op is repeated with gmin
+* at 1 fS and the shift of the summing-node level printed, to show that the
+* pseudo-resistors set that level and gmin does not.
 let cm_start = cm[0]
 set cm_start = $&cm_start
 option gmin=1e-15
