@@ -39,10 +39,16 @@ xslc  limp  limn  clk  ibs  vdd  0 slicer
 xff   clk   vdd   0    flop_load
 xpk   inp   inn   pk   rep  ibk  vdd  0 peakdet
 
-.save v(inp) v(inn) v(limp) v(limn) v(drvp) v(drvn) i(vlim) i(vidrv)
+.save v(inp) v(inn) v(limp) v(limn) v(drvp) v(drvn) i(vlim) i(vidrv) v(xlim.tail1) v(ib)
 
 .control
 set num_threads=1
+
+* operating point
+op
+let tail1_v = v(xlim.tail1)
+let input_cm_v = v(ib)
+print tail1_v input_cm_v
 
 * small-signal gain at 10 MHz
 ac lin 1 10meg 10meg

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
-corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Figures marked as
-from a copy of a bench come from a run of that copy, which is not kept.
+corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
+quote runs without mismatch made on 2026-12-23. Figures marked as from a copy of a bench come
+from a run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
    8x nfet. An nfet cascode with its own low-voltage gate bias brought it to 0.2% per 100 mV.
@@ -69,3 +70,26 @@ from a copy of a bench come from a run of that copy, which is not kept.
 22. Transient accuracy. A 2 ns maximum step moved the amplitude by 1.1% and trtol = 7 stopped the
     transient at 3.15 us, so loop_start keeps a 1 ns step and the default trtol. KLU takes about a
     sixth off its time.
+23. Limiter phase over corners. With the limiter AC-coupled and the two tapered RC sections kept,
+    loop_open at code 0 read -8.3 degrees at tt, -17.2 at ss_cold and +2.8 at ff_hot (no
+    mismatch). The phase from the TIA output to the drive moved from -89.7 degrees to -98.8 and
+    -79.2, because each section sat near 40 degrees, where a pole's phase moves most with its time
+    constant, and the poly and MIM corners move every RC product by +21% and -20%. The network is
+    now a lag-lead section across the stage-1 outputs and a pole at the stage-2 gates. Its lag
+    peaks near 10 MHz, so the same path reads -87.0, -90.0 and -82.5 degrees.
+24. Loop gain of the first flat network. With 22 kOhm stage-1 loads, a 24 um input pair and
+    0.55 pF coupling capacitors, a copy of loop_open gave a loop gain of 3.98 at ss_cold. The
+    wider pair's 80 fF gate load took 13% through the coupling divider, and the flat network loses
+    more than two plain poles. The stage-1 loads are now 26 kOhm (1 V swing, with the stage-2 tail
+    still at 0.42 V at ss_cold) and the coupling capacitors 0.9 pF, which gives 5.40 at ss_cold.
+25. Loop phase at ss_cold, code 15. With the limiter's lag centred on the TIA's phase at tt, a copy
+    of loop_open read +13.7 degrees at ss_cold and code 15. The TIA's own phase there is 100.9
+    degrees against 84.6 at tt, because its input pair's tail sits at 59 mV with the summing nodes
+    at 0.81 V. At ss_cold and 1.98 V it is 84.5 degrees. The limiter's lag was raised by 2.8
+    degrees, so the row reads +10.9. Once the TIA keeps its tail saturated at 1.62 V, xr7 and xr8
+    at l=160 take 3 degrees of that lag back out (copy of loop_open, every corner).
+26. Whole loop at ss_cold. loop_start at ss_cold without mismatch now oscillates (9.9995 MHz,
+    0.49 Vppd from 16 to 18 us) but never locks. From about 3.5 us the TIA output common mode sits
+    at 0.44 to 0.46 V against vcm at 0.90 V, while the summing nodes stay at 0.89 V, so pk sits
+    0.11 V below rep and below never falls (a copy of the run with the detector nodes saved).
+    Open, with the TIA's common-mode loop.
