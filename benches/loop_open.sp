@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * loop_open.sp    Loop gain and phase of the chain opened at the drive
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/limiter.spice
 .include ../cells/peakdet.spice

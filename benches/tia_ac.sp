@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_ac.sp    TIA transimpedance at codes 0 and 15
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/bias.spice
 .include ../cells/limiter.spice

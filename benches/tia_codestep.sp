@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_codestep.sp    Summing-node common mode across code steps
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/bias.spice
 .include ../cells/limiter.spice

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_loop.sp    TIA differential, common-mode and servo loop margins
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/bias.spice
 .include ../cells/limiter.spice

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_noise.sp    TIA input-referred current noise
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/bias.spice
 .include ../cells/limiter.spice

@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * tia_thd.sp    TIA differential THD at 0.7 Vppd
 * ----------------------------------------------------------------------------
+.include ../cells/tia_core.spice
 .include ../cells/tia.spice
 .include ../cells/bias.spice
 .include ../cells/limiter.spice

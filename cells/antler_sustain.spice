@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * antler_sustain.spice    Sustaining amplifier top level
 * ----------------------------------------------------------------------------
+.include tia_core.spice
 .include tia.spice
 .include limiter.spice
 .include peakdet.spice

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("bias", "tia", "limiter", "peakdet", "vref", "comparator", "slicer")
+CELLS = ("bias", "tia_core", "limiter", "peakdet", "vref", "comparator", "slicer")
 SOURCE = re.compile(r"^[abefghiv]", re.IGNORECASE)
 
 
