@@ -51,24 +51,25 @@ xload  outp outn ib_lim ib_pkd ib_ref vdd 0 tia_loads
 
 .control
 set num_threads=1
-save snsp snsn xtia.xcore.cms
+save snsp snsn outp outn
 tran 1n 32u 0 5n
-linearize v(snsp) v(snsn) v(xtia.xcore.cms)
+linearize v(snsp) v(snsn) v(outp) v(outn)
 let cm = (v(snsp) + v(snsn))/2
 
 * level before the first step
 * The level must hold still up to the first step before any move is read
-* against it. The offset is taken against cms, where the parked plates wait.
+* against it. The offset is taken against the output common mode, where the
+* shorted units sit.
 let lead  = (time gt 0.5u) * (time lt 1.95u)
 let early = (time gt 0.5u) * (time lt 0.6u)
 let late  = (time gt 1.85u) * (time lt 1.95u)
 let drift = mean(late*cm)/mean(late) - mean(early*cm)/mean(early)
 let cm_lead_drift_mv  = 1e3*drift
-let cm_lead_offset_mv = 1e3*mean(lead*(cm - v(xtia.xcore.cms)))/mean(lead)
+let cm_lead_offset_mv = 1e3*mean(lead*(cm - (v(outp) + v(outn))/2))/mean(lead)
 
 * Move on each step. The level before a step is averaged from 250 to 50 ns
 * ahead of it and the level after from 400 to 600 ns behind it, past the
-* switching and the recovery of cms (about 100 ns). Both windows are far
+* switching and the recovery of the common-mode loop (about 100 ns). Both windows are far
 * shorter than the pseudo-resistors' time constant, microseconds or more.
 let move      = vector(31)*0
 let excursion = vector(31)*0

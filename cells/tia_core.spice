@@ -72,9 +72,7 @@ xm10  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=16  l=1    ad=4.64 as=4.6
 * ----------------------------------------------------------------------------
 * The output common mode is averaged by equal resistors, each bridged by a
 * capacitor above 300 kHz, so the pair sees no differential swing and cannot
-* rectify it. The parked bank plates also hang on cms, which sits at the
-* output and summing-node level, so switching a plate in moves no charge
-* even while the CMFB leaves the outputs some tens of mV off vcm. The pair half on vcm feeds the diode that sets the folding
+* rectify it. The pair half on vcm feeds the diode that sets the folding
 * sources, so a rising output common mode cuts their current.
 xrcp1 outp  cr1   vss        sky130_fd_pr__res_high_po_0p35 l=125  $ 0.5 MOhm a side, light load at 10 MHz
 xrcp2 cr1   cms   vss        sky130_fd_pr__res_high_po_0p35 l=125
@@ -115,17 +113,21 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * ----------------------------------------------------------------------------
 * Pseudo-resistors
 * ----------------------------------------------------------------------------
-* Two subthreshold pfets a side share a gate held one replica Vsg below vcm,
-* which sets about 1 GOhm. The pfet_01v8 threshold is near 1 V, so each pair
-* and the replica sit in wells of their own to shed the body effect. At
-* ss_cold the gate may bottom out at vss, which only raises the resistance.
+* One subthreshold pfet a side, its gate held one replica Vsg below vcm, sets
+* 150 to 600 MOhm. The pfet_01v8 threshold is near 1 V, so each device and
+* the replica sit in wells of their own to shed the body effect. At ss_cold
+* the gate may bottom out at vss, which only raises the resistance.
+* The gate node moves slowly on the replica's tens of nA, and any later move
+* couples into the summing nodes. So the reset holds it at vss with the
+* replica cut off from vcm, and on release it rises to its level from the
+* conducting side within a few hundred ns.
 xmrb1 vgr   ib    vrb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two in series, tens of nA, a few mV off vcm
 xmrb2 vrb   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrr  vgr   vgr   vcm   vcm  sky130_fd_pr__pfet_01v8     w=40   l=1   ad=11.6 as=11.6 pd=80.6 ps=80.6   $ replica in its own well, weak inversion
-xmrp1 inp   vgr   prp   prp   sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L a 380th of the replica's, well on the mid node
-xmrp2 prp   vgr   srp   prp   sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrn1 inn   vgr   prn   prn   sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrn2 prn   vgr   srn   prn   sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs  rs    rst   vcm   vcm  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the replica during reset
+xmrr  vgr   vgr   rs    vcm  sky130_fd_pr__pfet_01v8     w=40   l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ replica, weak inversion
+xmrh  vgr   rst   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the gate low during reset
+xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L a 3000th of the replica's
+xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Power-on reset of the summing nodes
@@ -160,10 +162,14 @@ xcfn4 inn   outn              sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 * ----------------------------------------------------------------------------
 * Bank, 1, 2, 4 and 8 units of 10 fF a side, bottom plates on the output
 * ----------------------------------------------------------------------------
-* An off plate returns to cms, never to vss.
+* An off unit is shorted to its own output, never parked on vss or a fixed
+* level. It then holds no charge, and the servo keeps the summing nodes at the
+* output level, so switching it in moves none. A unit parked on a fixed level
+* holds the output's instantaneous swing, and switching it in mid-cycle leaves
+* a differential offset of up to the swing times its share of Cf.
 xcp0_0  plp0  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn0_0  pln0  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs0    code0 plp0 pln0 cms on0 onb0 vdd vss tia_switch
+xs0    code0 plp0 pln0 outp outn on0 onb0 vdd vss tia_switch
 xp0n   inp   on0   plp0  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp0p   inp   onb0  plp0  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn0n   inn   on0   pln0  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -173,7 +179,7 @@ xcp1_0  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcp1_1  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn1_0  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn1_1  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs1    code1 plp1 pln1 cms on1 onb1 vdd vss tia_switch
+xs1    code1 plp1 pln1 outp outn on1 onb1 vdd vss tia_switch
 xp1n   inp   on1   plp1  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the width for a quarter of the capacitance
 xp1p   inp   onb1  plp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1n   inn   on1   pln1  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -187,7 +193,7 @@ xcn2_0  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn2_1  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn2_2  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn2_3  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs2    code2 plp2 pln2 cms on2 onb2 vdd vss tia_switch
+xs2    code2 plp2 pln2 outp outn on2 onb2 vdd vss tia_switch
 xp2n   inp   on2   plp2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2p   inp   onb2  plp2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2n   inn   on2   pln2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -209,7 +215,7 @@ xcn3_4  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn3_5  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn3_6  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn3_7  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs3    code3 plp3 pln3 cms on3 onb3 vdd vss tia_switch
+xs3    code3 plp3 pln3 outp outn on3 onb3 vdd vss tia_switch
 xp3n   inp   on3   plp3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, about 5 kOhm at ss_cold with the summing nodes near 0.85 V
 xp3p   inp   onb3  plp3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn3n   inn   on3   pln3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -229,12 +235,12 @@ cwfb2 outn  inn  1f
 * ----------------------------------------------------------------------------
 * tia_switch    Break-before-make drive and return of one bank bit
 * ----------------------------------------------------------------------------
-* A plate goes to its summing node when the bit is set and to cms when it is
-* clear. bitd is the bit through a slow stage. The summing-node switches (in
+* A plate goes to its summing node when the bit is set and to its own output
+* when it is clear. bitd is the bit through a slow stage. The summing-node switches (in
 * tia_core, sized per bit) close only while both are high and the return
 * switches only while both are low, so on either edge the plate leaves one
 * node before it meets the other.
-.subckt tia_switch bit plp pln cms on onb vdd vss
+.subckt tia_switch bit plp pln outp outn on onb vdd vss
 
 * delayed bit
 xi1n  bitb  bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -258,9 +264,9 @@ xo2n  ro    bitd  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xo3n  rob   ro    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo3p  rob   ro    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* returns to cms
-xpfn  cms   ro    plp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ return carries no signal, minimum size
-xpfp  cms   rob   plp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnfn  cms   ro    pln   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnfp  cms   rob   pln   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* returns to the outputs
+xpfn  outp  ro    plp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ shorts a unit, carries no current, minimum size
+xpfp  outp  rob   plp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfn  outn  ro    pln   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfp  outn  rob   pln   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tia_switch
