@@ -104,12 +104,15 @@ let vdiff = v(xdut.outp) - v(xdut.outn)
 meas tran amp_vppd pp vdiff from=16u to=18u
 
 * TIA output offset and summing-node level after lock
-* Both are means over 20 periods, so the signal drops out.
+* Each is a mean over exactly 19 clock periods, so the signal drops out. Over
+* a fixed 2 us the leftover part of a period read up to 5 mV of offset.
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 let sum_cm = (v(snsp) + v(snsn))/2
-meas tran out_offset avg vdiff from=16u to=18u
-meas tran out_level avg out_cm from=16u to=18u
-meas tran sum_level avg sum_cm from=16u to=18u
+meas tran tfirst when v(clk)=0.9 rise=1 td=16u
+meas tran tlast when v(clk)=0.9 rise=20 td=16u
+meas tran out_offset avg vdiff from=$&tfirst to=$&tlast
+meas tran out_level avg out_cm from=$&tfirst to=$&tlast
+meas tran sum_level avg sum_cm from=$&tfirst to=$&tlast
 let tia_offset_mv = 1e3*abs(out_offset)
 let sum_level_mv  = 1e3*(sum_level - out_level)
 echo "tia_offset_mv = $&tia_offset_mv"

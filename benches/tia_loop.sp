@@ -121,18 +121,21 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vsv = (v(svp) - v(svn))/2
   let isv = (i(vxsp) - i(vxsn))/2
 
-  * Tian loop gains
+  * Tian loop gains, T = -D/(D - 1), written so that D = 0 needs no division
   * Differential probe values are the mean of the two halves with the N half's
   * sign turned, so each half sees a unit injection.
   let vd1  = ({$vplot}.vp + {$vplot}.vn)/2
   let id1  = ({$vplot}.ip + {$vplot}.in)/2
   let vd2  = (vp + vn)/2
   let id2  = (ip + in)/2
-  let t_dm = -1/(1-1/(2*(id1*vd2-vd1*id2)+vd1+id2))
-  let t_p  = -1/(1-1/(2*({$vplot}.ip*vp-{$vplot}.vp*ip)+{$vplot}.vp+ip))
-  let t_n  = -1/(1-1/(2*({$vplot}.in*vn-{$vplot}.vn*in)+{$vplot}.vn+in))
-  let t_cm = -1/(1-1/(2*({$vplot}.ic*vc-{$vplot}.vc*ic)+{$vplot}.vc+ic))
-  let t_sv = -1/(1-1/(2*({$vplot}.isv*vsv-{$vplot}.vsv*isv)+{$vplot}.vsv+isv))
+  let dn_dm = 2*(id1*vd2-vd1*id2)+vd1+id2
+  let dn_p  = 2*({$vplot}.ip*vp-{$vplot}.vp*ip)+{$vplot}.vp+ip
+  let dn_n  = 2*({$vplot}.in*vn-{$vplot}.vn*in)+{$vplot}.vn+in
+  let dn_cm = 2*({$vplot}.ic*vc-{$vplot}.vc*ic)+{$vplot}.vc+ic
+  let dn_sv = 2*({$vplot}.isv*vsv-{$vplot}.vsv*isv)+{$vplot}.vsv+isv
+  foreach loop dm p n cm sv
+    let t_$loop = -dn_$loop/(dn_$loop - 1)
+  end
 
   * unity crossings
   * A loop gain counts only if it starts above unity near zero phase and ends
@@ -144,7 +147,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fb    = f[1,n-1]
   let at10m = abs(f/10e6 - 1) lt 1e-6
   foreach loop dm p n cm sv
-    let t_db  = db(t_$loop)
+    let t_db  = db(mag(t_$loop) + 1e-30)
     let t_deg = 180/pi*cph(t_$loop)
     let a     = t_db[0,n-2]
     let b     = t_db[1,n-1]

@@ -49,8 +49,8 @@ xr2   vdd   limp  vss   sky130_fd_pr__res_high_po_0p35 l=25.2
 xrzp  limp  zp    vss   sky130_fd_pr__res_high_po_0p35 l=20.6                                       $ 21.5 kOhm, sets the zero
 xrzn  limn  zn    vss   sky130_fd_pr__res_high_po_0p35 l=20.6
 xc1   zp    zn    sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4                                          $ 316 fF across the pair
-xr7   limp  rcp   vss   sky130_fd_pr__res_high_po_0p35 l=184                                        $ 184 kOhm
-xr8   limn  rcn   vss   sky130_fd_pr__res_high_po_0p35 l=184
+xr7   limp  rcp   vss   sky130_fd_pr__res_high_po_0p35 l=160                                        $ 160 kOhm
+xr8   limn  rcn   vss   sky130_fd_pr__res_high_po_0p35 l=160
 xc2   rcp   rcn   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                                            $ 40 fF, with the stage-2 gates; trims the lag
 
 * stage 2

@@ -113,8 +113,11 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * ----------------------------------------------------------------------------
 * Pseudo-resistors
 * ----------------------------------------------------------------------------
-* One subthreshold pfet a side, its gate held one replica Vsg below vcm, sets
-* 150 to 600 MOhm. The pfet_01v8 threshold is near 1 V, so each device and
+* One subthreshold pfet a side, its gate held one replica Vsg below cms, sets
+* 100 to 300 MOhm. A lower value clears the offset that a code step leaves
+* sooner, and 100 MOhm keeps its pole with Cf under 40 kHz. The replica sits
+* on cms, the summing nodes' own level, because the CMFB leaves the outputs
+* up to 70 mV off vcm and each 35 mV there would triple the resistance. The pfet_01v8 threshold is near 1 V, so each device and
 * the replica sit in wells of their own to shed the body effect. At ss_cold
 * the gate may bottom out at vss, which only raises the resistance.
 * The gate node moves slowly on the replica's tens of nA, and any later move
@@ -123,11 +126,11 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * conducting side within a few hundred ns.
 xmrb1 vgr   ib    vrb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two in series, tens of nA, a few mV off vcm
 xmrb2 vrb   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrs  rs    rst   vcm   vcm  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the replica during reset
-xmrr  vgr   vgr   rs    vcm  sky130_fd_pr__pfet_01v8     w=40   l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ replica, weak inversion
+xmrs  rs    rst   cms   cms  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the replica during reset
+xmrr  vgr   vgr   rs    cms  sky130_fd_pr__pfet_01v8     w=16   l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ replica, weak inversion
 xmrh  vgr   rst   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the gate low during reset
-xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ W/L a 3000th of the replica's
-xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=16  ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 600th of the replica's
+xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=16  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Power-on reset of the summing nodes
@@ -135,7 +138,10 @@ xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.42 l=16  ad=0.12 as
 * A pseudo-resistor moves the summing nodes by only a few mV/us, so the ramp's
 * coupling would set their level. Until a small current has charged cpor past
 * the inverter threshold, about 1 us after the bias starts and after vcm has
-* settled, each summing node is tied to its servo node.
+* settled, each summing node is tied to its servo node and the outputs to
+* each other. Without the output short the loop starts during reset, and the
+* swing rectified in the summing-node switches leaves a differential offset
+* that the servo then takes tens of us to remove.
 xmpc  pc    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 0.5 uA
 xcpor pc    vss              sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
 xmr1n rst   pc    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, little crowbar on the slow edge
@@ -146,6 +152,8 @@ xmsp1 inp   rst   srp   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 a
 xmsp2 inp   rstb  srp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn1 inn   rst   srn   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn2 inn   rstb  srn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmso1 outp  rst   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the loop still until release
+xmso2 outp  rstb  outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Fixed feedback, 4 x 10 fF a side
@@ -170,20 +178,20 @@ xcfn4 inn   outn              sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcp0_0  plp0  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn0_0  pln0  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xs0    code0 plp0 pln0 outp outn on0 onb0 vdd vss tia_switch
-xp0n   inp   on0   plp0  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp0p   inp   onb0  plp0  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn0n   inn   on0   pln0  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn0p   inn   onb0  pln0  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp0n   inp   on0   plp0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0p   inp   onb0  plp0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0n   inn   on0   pln0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0p   inn   onb0  pln0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xcp1_0  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcp1_1  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn1_0  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcn1_1  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xs1    code1 plp1 pln1 outp outn on1 onb1 vdd vss tia_switch
-xp1n   inp   on1   plp1  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the width for a quarter of the capacitance
-xp1p   inp   onb1  plp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1n   inn   on1   pln1  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1p   inn   onb1  pln1  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1n   inp   on1   plp1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, as its plate's parasitic sets the offset a step leaves
+xp1p   inp   onb1  plp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1n   inn   on1   pln1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1p   inn   onb1  pln1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xcp2_0  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcp2_1  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08

@@ -93,3 +93,43 @@ from a run of that copy, which is not kept.
     at 0.44 to 0.46 V against vcm at 0.90 V, while the summing nodes stay at 0.89 V, so pk sits
     0.11 V below rep and below never falls (a copy of the run with the detector nodes saved).
     Open, with the TIA's common-mode loop.
+27. Pseudo-resistor size with no model. A pfet_01v8 of w = 0.42 and l = 20 stops ngspice at ss
+    ("Pclm is not positive"), and the tia_ac run at ss_cold still printed figures (7.5 dB of
+    tuning). The pseudo-resistors use l = 16, which every corner accepts.
+28. Pseudo-resistor gate bias. A replica pfet_01v8 with its body on vdd could not carry its
+    tens of nA with its source on vcm, because the threshold is near 1 V before the body effect,
+    so the gate bias sat at vss. The replica and each pseudo-resistor now sit in wells of their
+    own, tied to their sources.
+29. CMFB margin with the averaged sense. With the whole folding current under the CMFB,
+    tia_loop gave 36.7 degrees at tt and 26.9 at ff_hot, code 15 (codes 0 and 15 only). The diode
+    pole at the folding-source gates sat near the 100 MHz crossover. Each folding source is now
+    70 uA from a fixed diode, whose cascode gives it the sources' Vsd, and 30 uA that the CMFB
+    trims, so the CMFB drives a third of the gate. tia_loop gives 53.8 degrees or more at every
+    corner and code. The trimmed share must cover the spread between the fixed part and the
+    current the branch needs, and a fifth was too little at ss_cold and ff_hot.
+30. Bank switches at ss_cold. The transmission gates of regular devices measured 190 kOhm at
+    ss_cold and 7.4 kOhm at tt with the summing nodes near 0.85 V, because the pfet_01v8
+    threshold is near 1.1 V cold, and tia_ac read 10.77 dB of tuning at ss_cold. The summing-node
+    switches are now lvt, w = 4 for the two large bits and w = 2 for the others (about 5 kOhm for
+    the largest at ss_cold). tia_ac gives 12.7 dB at every corner.
+31. Floating node inside a pseudo-resistor. Two pseudo-resistor pfets in series had their well on
+    the node between them. Its only DC path was the two devices, and when the gate bias settled
+    0.55 V downwards after reset that node went to -1.2 V. The drain junctions then conducted and
+    pulled the summing nodes 65 mV below the output common mode (loop_start at tt, nodes saved).
+    Each side now has one device with its well on the summing node, and the reset holds the gate
+    bias at vss, so it settles from the conducting side within a few hundred ns.
+32. Offset after a code step (the cause of the growing offset in the second review). A bank unit
+    parked on a fixed level holds the output's instantaneous swing. Switched in mid-cycle, it
+    leaves a differential offset of up to the swing times its share of Cf, which the servo
+    removes only over tens of us. loop_start at ff_hot read 52.5 mV after two steps. Idle units
+    are now shorted to their own output, so they hold no charge, and the same run reads 0.04 mV.
+    A later run at ff_hot, with the lock at another phase, read 44 mV, so that cure alone is not
+    enough (note 33).
+33. Offset from the reset. The loop began to oscillate while the reset still held the summing
+    nodes, and the swing through the switches left about 8 mV of differential offset at release,
+    which the servo holds for tens of us. The reset now also shorts the outputs together, so
+    the loop starts at release. loop_start (no mismatch) reads 2.0 mV at tt and 12.5 mV at
+    ff_hot, where the lock follows two code steps. Open at ff_hot and ss_cold.
+34. Limiter lag with the repaired TIA. With the TIA's tail saturated at 1.62 V, loop_open read
+    -8.3 to +1.7 degrees over the corners. xr7 and xr8 at l = 160 take 3 degrees of lag out, so it
+    reads -5.4 to +5.1 degrees, and the loop gain at code 0 rises to 6.1 to 8.2.
