@@ -127,10 +127,10 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xmrb1 vgr   ib    vrb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two in series, tens of nA, a few mV off vcm
 xmrb2 vrb   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrs  rs    rst   cms   cms  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the replica during reset
-xmrr  vgr   vgr   rs    cms  sky130_fd_pr__pfet_01v8     w=16   l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ replica, weak inversion
+xmrr  vgr   vgr   rs    cms  sky130_fd_pr__pfet_01v8     w=64   l=0.5 ad=18.6 as=18.6 pd=129  ps=129    $ replica, weak inversion
 xmrh  vgr   rst   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the gate low during reset
-xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=16  ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 600th of the replica's
-xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=16  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 600th of the replica's, l short enough for ss_cold
+xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Power-on reset of the summing nodes
