@@ -133,3 +133,12 @@ from a run of that copy, which is not kept.
 34. Limiter lag with the repaired TIA. With the TIA's tail saturated at 1.62 V, loop_open read
     -8.3 to +1.7 degrees over the corners. xr7 and xr8 at l = 160 take 3 degrees of lag out, so it
     reads -5.4 to +5.1 degrees, and the loop gain at code 0 rises to 6.1 to 8.2.
+35. Lock at ss_cold. With the repaired TIA, loop_start at ss_cold (no mismatch) oscillated at
+    0.48 Vppd at code 0, on the lower trip, so the first step up fell below the window and the
+    code hunted between 0 and 1 until the run ended. The drive load is now l = 11.2 (0.56 Vppd
+    fundamental), and the same run locks at 107.5 cycles at 0.52 Vppd.
+36. Servo at ss_cold. The pseudo-resistor gate bias bottoms out at vss at ss_cold, where the
+    summing nodes sit near 0.83 V and the pfet_01v8 threshold is near 1 V, so with l = 16 the
+    resistance rose to 1.2 GOhm and a code step's offset stayed 30 mV at 16 us (loop_start,
+    no mismatch). With l = 4 and the replica four times wider it is 226 MOhm at ss_cold, 126 at
+    tt and 160 at ff_hot (operating point), and the same runs read 14.5, 3.0 and 9.5 mV.
