@@ -142,34 +142,3 @@ from a run of that copy, which is not kept.
     resistance rose to 1.2 GOhm and a code step's offset stayed 30 mV at 16 us (loop_start,
     no mismatch). With l = 4 and the replica four times wider it is 226 MOhm at ss_cold, 126 at
     tt and 160 at ff_hot (operating point), and the same runs read 14.5, 3.0 and 9.5 mV.
-37. Detector gate load on the TIA. The full-wave followers (two 40 um2 gates at 1 uA into one hold
-    capacitor) drew 38.6 nA of third harmonic from an ideal 0.7 Vppd drive at tt, which set
-    tia_thd at tt, code 0, to -40.3 dBc. A scratch deck of the detector alone showed the
-    harmonic grows with the gate area and roughly with the square of the droop each follower
-    replaces per period. The followers are now 10 um2 at 0.25 uA with about 6 mV droop between
-    peaks: 8.7 nA at tt, 7.4 nA at ss_cold and 10.2 nA at ff_hot, against 38.6, 87.4 and 23.0
-    nA before, and tia_thd at tt, code 0 reads -50.4 dBc.
-38. Level shift headroom. A pfet_01v8 follower needs about 1.0 V of Vgs at 2 uA, so the level
-    shift put pk near 1.51 V at ss_cold and 1.62 V, its current source left saturation and the
-    detector gain fell to 0.16 mV per mVpp (scratch deck, ss_cold). The level shift is now
-    pfet_01v8_lvt in its own n-well, which leaves pk near 1.0 V at every corner.
-39. Sink model bin. nfet_01v8 at w=0.42 and l=20 stopped the ss run with a negative Pclm in its
-    model bin (scratch deck, ss_cold). The sinks are now w=1 and l=20.
-40. Return of the threshold current. The first matched return at rep missed the source by 67 nA at
-    tt and 121 nA at -40 C, from the output conductance of w=8, l=12 copies at different drain
-    voltages (scratch deck, tt). Long nfet copies and lvt pfet copies bring it to -26 to +31 nA
-    over the det_trip corners (det_trip, tt, ss_cold, ff_hot, no samples).
-41. Half-wave hold settling. Two half-wave holds of 4 pF at 0.25 uA drooped 6 mV a period, but a
-    log-law detector settles with a time constant of n UT over the droop rate, 0.56 us here, and
-    the detector lagged the bench ramp by about 3 mV. Faster droop on each node alone raised the
-    third-harmonic load (21 nA at 16 mV a period). A 4 pF capacitor between the two hold nodes
-    now shares every recharge, so the detector settles a 0.12 Vppd step to within 3% in 800 ns
-    with about 6 mV droop between peaks (scratch step deck, tt).
-42. Averaging lag at pk. The comparators' 400 um2 gates load pk with 1.4 to 3.9 pF (the larger
-    value with the pair in triode), so 50 kOhm averaging resistors behind 2 uA followers left 16%
-    of a step after 800 ns (scratch step deck, tt). The resistors are now 28 kOhm behind 4 uA
-    followers.
-43. Trip read on a ramp. On a single 0.02 Vppd/us ramp det_trip read both trips about 3% high,
-    because the comparator integrates a small overdrive on its first-stage output and the
-    detector lags. det_trip now ramps up and down at 0.03 Vppd/us and takes each trip as the
-    mean of its two crossings, within 0.5% of the static trip (det_trip, tt).
