@@ -45,8 +45,9 @@ The first round found the following faults in the plan.
        it. Buffer skew on a 7 to 8 step adds glitch codes.
      - Off plates return to the common-mode reference. Break-before-make switches. All four bits
        change on one clock edge.
-     - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down);
-       ``loop_start``
+     - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down; 2.8 to
+       8.7 mV over the corners); ``loop_start``. Idle units are now shorted to their own output
+       instead (section 5).
    * - R3
      - serious
      - The full-wave peak detector reads low by a PTAT deficit (about 50 mV at 27 C), so a
@@ -112,7 +113,7 @@ inverting from its input to its same-named output, and the lock count n0 + 16 (k
 --------------------------------------------
 
 The second round ran the first whole loop at every corner and with mismatch. Its findings are
-measured. The circuit repairs they call for are not built yet.
+measured. Sections 5 and 6 say how the repairs were built and what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +131,9 @@ measured. The circuit repairs they call for are not built yet.
        so the chain's loop gain is 0.15 and nothing grows.
      - Reference impedance at most a tenth of the parked plates' from 1 to 20 MHz. CMFB sense
        linear over the swing. Limiter AC-coupled with its own input common mode.
-     - ``tia_loop`` CMFB margin at every code with the real reference and parked plates;
-       ``loop_open`` and ``loop_start`` at ss_cold, not built yet
+     - ``tia_loop`` CMFB margin at every code and corner (56.5 degrees worst); ``loop_open``
+       loop gain at code 0 at least 4 at every corner (6.1 worst); ``loop_start`` at ss_cold
+       now oscillates and its lock is open (section 6)
    * - R12
      - serious
      - At ff_hot the TIA output's DC differential offset grows from +25 to +114 mV after the
@@ -139,7 +141,8 @@ measured. The circuit repairs they call for are not built yet.
        output common mode.
      - AC coupling into the limiter. The cause of the summing-node level removed. Offset at
        most 10 mV and summing nodes within 50 mV of the output common mode.
-     - ``loop_start`` offset and summing-node rows, not built yet
+     - ``loop_start`` rows ``tia_output_offset`` and ``summing_node_level`` at every corner
+       and sample. The summing-node row holds. The offset row is open (section 6).
    * - R13
      - serious
      - At tt with mismatch the loop oscillates at 0.60 Vppd but the calibrator never arms,
@@ -164,7 +167,7 @@ measured. The circuit repairs they call for are not built yet.
      - minor
      - The TIA's nfet cascodes differed between halves (w = 10 against w = 4).
      - Both halves alike, device for device.
-     - ``cells/tia.spice`` (both cascodes w = 10); the drawn TIA's LVS, not built yet
+     - ``cells/tia_core.spice`` (both cascodes w = 10); the drawn TIA's LVS
    * - R17
      - minor
      - A results table called start-up met at tt while three of four mismatch samples never
@@ -175,7 +178,7 @@ measured. The circuit repairs they call for are not built yet.
 4. Third round, on the revised plan
 -----------------------------------
 
-The third round recomputed the revised plan by hand. Its fixes are not built yet.
+The third round recomputed the revised plan by hand.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +201,7 @@ The third round recomputed the revised plan by hand. Its fixes are not built yet
      - The pseudo-resistors carry the output swing and their mismatch rectifies it, giving 12 to
        30 mV of differential offset sigma.
      - Pseudo-resistors' far ends on a slow DC servo. Amplitude read so that an offset cancels.
-     - ``loop_start`` offset row; ``det_trip`` with a 30 mV offset, not built yet
+     - ``loop_start`` offset row (open, section 6); ``det_trip`` with a 30 mV offset
    * - R20
      - serious
      - The detector droops 6.8 mV between peaks, so at ss_cold the first check can see below
@@ -211,15 +214,53 @@ The third round recomputed the revised plan by hand. Its fixes are not built yet
      - Both outputs' parked plates load the reference with 363 fF at cap high, so a 3 pF bypass
        is only eight times it.
      - At least 3.7 pF, or a buffer.
-     - ``tia_loop`` CMFB margin
+     - The idle units no longer hang on the reference (section 5), which keeps a 2 pF bypass;
+       ``tia_loop`` CMFB margin
    * - R22
      - minor
      - The bank switch is make-before-break on a falling bit.
      - Break-before-make on both edges.
-     - ``tia_codestep`` steps down as well as up
+     - ``cells/tia_core.spice`` (each switch closes only while the bit and its delayed copy
+       agree); ``tia_codestep`` steps down as well as up
    * - R23
      - minor
      - A pseudo-resistor of 100 MOhm moves 160 fF by 4 mV/us at most, so the summing-node level
        after power-up comes from charge sharing during the ramp.
      - The circuit sets the summing-node level before the calibrator arms.
-     - ``loop_start`` summing-node row, not built yet
+     - A power-on reset ties each summing node to its servo node until about 1 us after the
+       bias starts; ``loop_start`` row ``summing_node_level`` (within 6.5 mV at tt with
+       mismatch)
+
+5. Departures from the plan
+---------------------------
+
+The repairs were built with three departures from the plan. None has had a review of its own by
+readers outside the work, which the plan asks of a change to it, so each stays listed in
+``signoff/pending`` until one is held.
+
+* Idle bank units are shorted to their own output instead of parked on the common-mode
+  reference. A unit parked on a fixed level holds the output's instantaneous swing, and switching
+  it in mid-cycle leaves a differential offset of up to the swing times its share of the
+  feedback capacitance, which the servo clears only over tens of us. This was the growing offset
+  of R12. A shorted unit holds no charge and the servo keeps the summing nodes at the output's
+  level, so only the plate's own parasitic capacitance still carries the swing.
+* The CMFB senses the output common mode through equal resistors bridged by capacitors, and
+  trims 30 uA of each folding source while a cascoded diode sets the other 70 uA. The sense
+  carries no differential swing, so it cannot rectify it.
+* A power-on reset, timed by a small current into 0.5 pF, ties the summing nodes to their servo
+  nodes, shorts the outputs together and holds the pseudo-resistor gate bias low until about
+  1 us after the bias starts.
+
+6. Open findings
+----------------
+
+The following cases remain open. Each stands in ``signoff/pending``.
+
+* Offset after a code step (R12, R19). The plate parasitic of a switched unit (about 3 fF) still
+  carries the swing, so a step leaves up to 18 mV of differential offset at the worst phase
+  (tt, 0 to 1, a copy of ``tia_codestep`` with a sine drive). With the servo at 140 to 190 MOhm
+  at tt and ff_hot and about 1.2 GOhm at ss_cold, where the gate bias bottoms out, it decays
+  over 7 to 60 us. Retiming the code bits to the oscillation's zero crossings would remove it.
+* Lock at ss_cold. The code-0 amplitude there is about 0.48 Vppd, at the lower trip, so the
+  first step up falls below the window and the code hunts. The calibrator's reversal rule (R20)
+  is part of the calibrator revision.

@@ -142,3 +142,10 @@ from a run of that copy, which is not kept.
     resistance rose to 1.2 GOhm and a code step's offset stayed 30 mV at 16 us (loop_start,
     no mismatch). With l = 4 and the replica four times wider it is 226 MOhm at ss_cold, 126 at
     tt and 160 at ff_hot (operating point), and the same runs read 14.5, 3.0 and 9.5 mV.
+37. Detector rework in the loop. A rework of the window detector (half-wave holds read as their
+    mean, a matched threshold return, 400 um2 comparators) met det_trip on its own, but in
+    loop_start at tt no run locked (nominal and four samples). With the nodes saved, pk rose to
+    0.94 V above rep while the TIA swung 0.64 Vppd, against about 0.09 V in det_trip, and above
+    stayed set, so the code climbed and the offset reached 125 mV. The cause was not found in this
+    work, so the rework was taken out again and the previous detector stands, with R13, R18 and
+    R19's detector part open.
