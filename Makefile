@@ -2,23 +2,39 @@
 # Makefile    Build and check antler-sustain
 # ----------------------------------------------------------------------------
 
-COSIM := build/cosim/calibrator_cosim.vvp
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all loop test clean
+COSIM  := build/cosim/calibrator_cosim.vvp
+LAYOUT := build/layout/tia_core.gds
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: $(COSIM)
+.PHONY: all layout loop test clean
+
+all: $(COSIM) $(LAYOUT)
+
+layout: $(LAYOUT)
 
 $(COSIM): benches/models/calibrator_cosim.sv logic/calibrator.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s calibrator_cosim -o $@ $^
+
+# Magic always exits 0, so a script that stops early is caught by its missing
+# closing line.
+$(LAYOUT): layout/tia_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/tia_core.log 2>&1
+	grep -q '^tia_core: ' build/layout/tia_core.log || { tail -20 build/layout/tia_core.log; exit 1; }
+	test -f $@
 
 # Whole loop at the typical corner
 loop: $(COSIM)
 	signoff sim signoff/antler.toml loop_start --corner tt --samples 0
 
 # Unit tests, then the whole sign-off run
-test: $(COSIM)
+test: $(COSIM) $(LAYOUT)
 	python3 -m pytest -q tests
+	signoff run signoff/tia.toml
 	signoff run signoff/antler.toml
 
 clean:

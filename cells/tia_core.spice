@@ -215,15 +215,6 @@ xp3p   inp   onb3  plp3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 xn3n   inn   on3   pln3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn3p   inn   onb3  pln3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimated, drop when drawn)
-* ----------------------------------------------------------------------------
-cwip  inp   vss  4f
-cwin  inn   vss  4f
-cwop  outp  vss  6f
-cwon  outn  vss  6f
-cwfb1 outp  inp  1f
-cwfb2 outn  inn  1f
 .ends tia_core
 
 * ----------------------------------------------------------------------------
