@@ -36,7 +36,8 @@ set units {
     preturn     pfet_01v8_lvt                  0.42    0.35
     pbank1      pfet_01v8_lvt                  2       0.35
     pbank2      pfet_01v8_lvt                  4       0.35
-    gatereplica pfet_01v8                      10      1
+    gatereplica pfet_01v8                      10      0.5
+    preset      pfet_01v8_lvt                  1       0.35
     pseudo      pfet_01v8                      0.42    16
     rsense      res_high_po_0p35               0.35    125
     rservo      res_high_po_0p35               0.35    125
@@ -62,9 +63,13 @@ set res_pitch 2.2
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
-# A row holds tap-ringed groups: {well net centre entries}. A device entry is
-# {unit drain gate source}, a resistor entry {chain unit node node ...}, and
-# "|" marks the group centre, right of which units are mirrored.
+# A row holds tap-ringed groups: {well net centre entries down}. A device
+# entry is {unit drain gate source}, a resistor entry {chain unit node node
+# ...}, and "|" marks the group centre, right of which units are mirrored.
+# Drains and sources go up to the channel above, except those on the nets in
+# down. The bank switches take their summing node down and their plate up, so
+# the two never run side by side: at code 0 every plate sits on its output,
+# and each fF between plate and summing node adds to the feedback.
 set rows {
     {
         {psub vss 0 {
@@ -132,7 +137,7 @@ set rows {
             {nlogic on2 onb2 vss} {nmin ro2 code2 vss} {nmin ro2 bitd2 vss} {nmin rob2 ro2 vss}
             {nmin bitb3 code3 vss} {nslow bitd3 bitb3 vss} {nlogic onb3 code3 an3} {nlogic an3 bitd3 vss}
             {nlogic on3 onb3 vss} {nmin ro3 code3 vss} {nmin ro3 bitd3 vss} {nmin rob3 ro3 vss}
-            {porn rst pc vss} {nmin rstb rst vss}
+            {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss}
         }}
     }
     {
@@ -149,32 +154,32 @@ set rows {
         }}
     }
     {
-        {nwell prp -47 {{pseudo inp vgr prp} {pseudo prp vgr srp}}}
+        {nwell inp -29.2 {{pseudo inp vgr srp}}}
         {nwell vcm 0 {
-            {gatereplica vgr vgr vcm} {gatereplica vgr vgr vcm} |
-            {gatereplica vgr vgr vcm} {gatereplica vgr vgr vcm}
+            {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
+            {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {preset rs rst vcm}
         }}
-        {nwell prn 12 {{pseudo inn vgr prn} {pseudo prn vgr srn}}}
+        {nwell inn 12 {{pseudo inn vgr srn}}}
     }
     {
         {psub vss 0 {
             {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
-            {nbank1 inp on0 plp0} {nreturn cms ro3 plp3} {nreturn cms ro2 plp2} {nreturn cms ro1 plp1}
-            {nreturn cms ro0 plp0} |
-            {nreturn cms ro0 pln0} {nreturn cms ro1 pln1} {nreturn cms ro2 pln2} {nreturn cms ro3 pln3}
+            {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
+            {nreturn outp ro0 plp0} |
+            {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
             {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
             {nmin inn rst srn}
-        }}
+        } {inp inn}}
     }
     {
         {nwell vdd 0 {
             {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
-            {pbank1 inp onb0 plp0} {preturn cms rob3 plp3} {preturn cms rob2 plp2} {preturn cms rob1 plp1}
-            {preturn cms rob0 plp0} |
-            {preturn cms rob0 pln0} {preturn cms rob1 pln1} {preturn cms rob2 pln2} {preturn cms rob3 pln3}
+            {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
+            {preturn outp rob0 plp0} |
+            {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
             {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
             {preturn inn rstb srn}
-        }}
+        } {inp inn}}
     }
 }
 
@@ -291,17 +296,23 @@ set jumpers {}
 set rings {}
 set extent {}
 
-proc unit_terms {unit x flip nets} {
+proc unit_terms {unit x flip nets down} {
     global size
     lassign [dict get $size $unit] w l pfet
     lassign $nets drain gate source
     set side [expr {$flip ? -1 : 1}]
     set dx [expr {$l / 2.0 + 0.145}]
     set pad [expr {$w / 2.0 + ($pfet ? 0.32 : 0.275)}]
-    return [list \
-        [list $drain [expr {$x - $side * $dx}] 0 up] \
-        [list $source [expr {$x + $side * $dx}] 0 up] \
-        [list $gate $x [expr {-$pad}] down]]
+    set terms [list [list $gate $x [expr {-$pad}] down]]
+    foreach net [list $drain $source] outward [list [expr {-$side}] $side] {
+        set at [expr {$x + $outward * $dx}]
+        if {$net in $down} {
+            lappend terms [list $net [expr {$at + $outward * 0.3}] 0 down [list jog [expr {-$outward * 0.3}]]]
+        } else {
+            lappend terms [list $net $at 0 up]
+        }
+    }
+    return $terms
 }
 
 set row_index 0
@@ -313,7 +324,7 @@ foreach row $rows {
     set row_rings {}
     set row_jumpers {}
     foreach group $row {
-        lassign $group well ring_net centre entries
+        lassign $group well ring_net centre entries down
         set split [lsearch $entries |]
         if {$split < 0} {
             set left {}
@@ -365,7 +376,7 @@ foreach row $rows {
                     set edge [expr {$edge + $side * ($width + $gap)}]
                     set flip [expr {$side < 0 ? 0 : ($split >= 0)}]
                     lappend row_cells [list u_$unit $x $flip]
-                    foreach term [unit_terms $unit $x $flip [lrange $entry 1 3]] {
+                    foreach term [unit_terms $unit $x $flip [lrange $entry 1 3] $down] {
                         lappend row_terms $term
                     }
                     lassign [dict get $size $unit] w l
@@ -495,9 +506,17 @@ for {set k 0} {$k < $rows_count} {incr k} {
             set to [track_of $net $k upper]
             dict lappend track_x "$net $k upper" $x
         }
-        switch $kind {
+        switch [lindex $kind 0] {
             ring    {square $x $y 0.085; paint mcon; via1 $x $y ew ns}
             chain   {via1 $x $y ns}
+            jog {
+                # A drain or source taken down steps outward first, clear of
+                # the gate via below it.
+                set from [expr {$x + [lindex $kind 1]}]
+                via1 $from $y ns
+                set out [expr {$x > $from ? 0.13 : -0.13}]
+                rect m2 [expr {$from - $out}] [expr {$y - 0.18}] [expr {$x + $out}] [expr {$y + 0.18}]
+            }
             default {
                 set along [expr {$direction eq "down" ? "ew" : "ns"}]
                 via1 $x $y $along $along
@@ -610,8 +629,11 @@ foreach cap $singles {
 # ----------------------------------------------------------------------------
 # Spines
 # ----------------------------------------------------------------------------
-# A net on more than one track gets an m4 spine, placed at the middle of its
-# stubs and moved sideways until it clears every other spine.
+# A capacitor's own spine runs only to the nearest track of its net. A net on
+# more than one track gets one more spine, placed at the middle of its stubs
+# and moved sideways until it clears every other spine. Plate and summing-node
+# spines from the arrays then stop in the top channels instead of running side
+# by side down through the bank rows.
 proc clear {net x y1 y2} {
     global taken quiet
     foreach span $taken {
@@ -627,21 +649,23 @@ dict for {key xs} $track_x {
     lassign $key net k group
     dict lappend reach $net [track_of $net $k $group]
 }
-set fixed_nets {}
 set taken {}
 set drawn {}
 foreach spine $spines {
     lassign $spine net x y
-    set ys [concat $y [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]]
-    set span [list $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set near $y
+    if {[dict exists $reach $net]} {
+        set near [lindex [lsort -real -command [list apply {{y a b} {
+            expr {abs($a - $y) < abs($b - $y) ? -1 : 1}}} $y] [dict get $reach $net]] 0]
+    }
+    set span [list $net $x [expr {min($y, $near)}] [expr {max($y, $near)}]]
     if {![clear {*}$span]} {error "the $net spine at x = $x meets another"}
     lappend taken $span
     dict lappend drawn $net [lrange $span 1 end]
-    lappend fixed_nets $net
 }
 
 dict for {net ys} $reach {
-    if {$net in $fixed_nets || [llength $ys] < 2} continue
+    if {[llength $ys] < 2} continue
     set xs {}
     dict for {key list} $track_x {
         if {[lindex $key 0] eq $net} {set xs [concat $xs $list]}
@@ -672,7 +696,8 @@ dict for {key xs} $track_x {
     set ends $xs
     if {[dict exists $drawn $net]} {
         foreach span [dict get $drawn $net] {
-            set x [lindex $span 0]
+            lassign $span x y1 y2
+            if {$y < $y1 - 0.01 || $y > $y2 + 0.01} continue
             lappend ends $x
             via3 $x $y
         }
