@@ -3,8 +3,9 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Figures marked as from a copy of a bench come
-from a run of that copy, which is not kept.
+quote runs without mismatch made on 2026-12-23. Notes 27 to 31 quote runs on the drawn TIA core
+made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
+run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
    8x nfet. An nfet cascode with its own low-voltage gate bias brought it to 0.2% per 100 mV.
@@ -93,3 +94,29 @@ from a run of that copy, which is not kept.
     at 0.44 to 0.46 V against vcm at 0.90 V, while the summing nodes stay at 0.89 V, so pk sits
     0.11 V below rep and below never falls (a copy of the run with the detector nodes saved).
     Open, with the TIA's common-mode loop.
+27. Wells of the pseudo-resistor row. The first placement put the wells of the two pseudo-resistor
+    pairs over the replica's own well. Magic then found a pfet of l = 0 and every replica finger
+    shorted to one well (`signoff extract signoff/tia.toml tia_core`). The groups of a row are now
+    placed with their wells at least 1.27 um apart.
+28. Short units at the smallest pitch. The kit's generator leaves the upper gate pad of a unit
+    with l of 0.35 um or less at 0.071 um2, under the m1 minimum of 0.083 um2, and a via1 with its
+    m2 widened on both ends came within 0.125 um of the gate via of a w = 0.42 um unit (`signoff
+    run signoff/tia.toml --only drc`). Each unit now carries an m1 patch on that pad, and every via1
+    widens its m1 and m2 along the strip or across the gate pad only.
+29. MIM top plates. A via4 or m4 drawn over a top plate splits the generator's plate contact into
+    pieces narrower than 0.32 um, and a via4's own m5 is under the 1.6 um m5 minimum (`signoff run
+    signoff/tia.toml --only drc`). Column straps and via4 landings now sit between the plates, and
+    each m5 exit covers both of its via4s.
+30. Summing node to output in the arrays. With one m3 sheet under each array, the extracted core
+    held 6.36 fF from each summing node to its output, against the 1 fF of the estimated wire
+    load. Magic gives each 10 fF unit 0.54 fF between its plates beyond the device itself, so the
+    four fixed units bring 2.2 fF of it. Narrow m3 straps in place of the sheet cut it to 4.9 fF.
+31. Bank plates at code 0. Once the idle units were shorted to their outputs, every fF between a
+    plate and its summing node became feedback at code 0. The first layout of the merged schematic
+    held 25.8 fF (P half) and 33.9 fF (N half) of such coupling, mostly between the stubs of each
+    bank switch's two sides, and the extracted transimpedance at code 0 fell to 105.86 dBOhm at tt
+    and 104.98 at ss_cold (`signoff run signoff/tia.toml --only spec`). The bank switches now take
+    their summing node down and their plate up, and the arrays' spines stop in the top channels.
+    The coupling is 7.8 and 8.4 fF and the row reads 108.20 dBOhm at tt and 107.01 at ss_cold.
+    With 6.8 and 7.0 fF directly from summing node to output, each half carries 14.6 and 15.5 fF of
+    parasitic feedback at code 0 against the 8 fF that the design allows. Open.

@@ -39,10 +39,27 @@ falls.
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
+The TIA core is drawn by `layout/tia_core.tcl` from the kit's device generators and signed off on
+its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an LVS match against
+`cells/tia_core.spice`. Its capacitance-only extraction replaces the schematic in
+`signoff/antler.toml`. The table compares the extracted core with its schematic at tt, from
+`signoff sim signoff/antler.toml BENCH --corner tt --samples 0` with and without `--schematic`,
+run on 2026-12-23.
+
+| figure | schematic | extracted | bench |
+|---|---|---|---|
+| zt_code0_dbohm | 111.11 | 108.20 | tia_ac |
+| tuning_db | 12.99 | 11.87 | tia_ac |
+| pm_min_deg | 86.3 | 82.4 | tia_loop |
+| cmfb_pm_min_deg | 69.7 | 63.0 | tia_loop |
+| servo_pm_min_deg | 91.5 | 91.8 | tia_loop |
+| gain_10mhz_code0 | 7.09 | 4.99 | tia_loop |
+
 ## 2. Use
 
+    make layout  # TIA core GDS into build/layout
     make loop    # whole loop at tt
-    make test    # unit tests, then signoff run signoff/antler.toml
+    make test    # unit tests, then signoff run on signoff/tia.toml and signoff/antler.toml
 
-The project needs the installed `signoff` command. Only a run whose last line is SIGNOFF PASS is
+The project needs the installed `signoff` command, and Magic and netgen for the layout. Only a run whose last line is SIGNOFF PASS is
 signed off.
