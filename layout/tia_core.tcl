@@ -532,28 +532,37 @@ for {set k 0} {$k < $rows_count} {incr k} {
 # ----------------------------------------------------------------------------
 # Both halves share one pattern, mirrored. Bottom plates (m3) are joined on
 # the output by narrow straps, not a sheet, which keeps the summing node's
-# plates 1.5 fF further from the output. Each column of top plates leaves on
-# m5 over the ring.
+# plates 1.5 fF further from the output. The ring sits on vss, so its plates
+# load no output. Each column of top plates leaves on m5 over the ring.
 # Nothing is painted on a top plate itself, because m4 or a via4 drawn over
 # the plate contact splits it. Columns join and land between the plates.
 set spines {}
 set y_exit [expr {$channels_top + 1.5}]
 set y0 [expr {$y_exit + 3.2}]
-set cell_wide [dict get $wide cunit]
 foreach {half side out plate} {p 1 outp plp n -1 outn pln} {
     set xc [expr {-$side * $array_centre}]
     set xs {}
     for {set c 0} {$c < 13} {incr c} {lappend xs [expr {$xc + $side * ($c - 6) * $cap_pitch_x}]}
-    set fill_x1 [expr {[lindex $xs 0] - $side * $cell_wide / 2.0}]
-    set fill_x2 [expr {[lindex $xs end] + $side * $cell_wide / 2.0}]
-    for {set r 0} {$r < 4} {incr r} {
-        set y [expr {$y0 + $r * $cap_pitch_y}]
-        rect m3 $fill_x1 [expr {$y - 0.3}] $fill_x2 [expr {$y + 0.3}]
+    # bottom plates, the ring on vss and the units inside on the output
+    set ring_y [list $y0 [expr {$y0 + 3 * $cap_pitch_y}]]
+    set top_y [expr {$y0 + 3 * $cap_pitch_y + 1.24}]
+    foreach y $ring_y {
+        rect m3 [lindex $xs 0] [expr {$y - 0.3}] [expr {[lindex $xs 12] + $side * 3.0}] [expr {$y + 0.3}]
     }
-    for {set c 0} {$c < 13} {incr c} {
+    foreach c {0 12} {
         set x [expr {[lindex $xs $c] + $side * 1.71}]
-        rect m3 [expr {$x - 0.3}] [expr {$y0 - 1.24}] [expr {$x + 0.3}] [expr {$y0 + 3 * $cap_pitch_y + 1.24}]
+        rect m3 [expr {$x - 0.3}] [expr {$y0 - 1.24}] [expr {$x + 0.3}] $top_y
     }
+    foreach r {1 2} {
+        set y [expr {$y0 + $r * $cap_pitch_y}]
+        set x1 [expr {$r == 1 ? [lindex $xs 0] + $side * 2.49 : [lindex $xs 1]}]
+        rect m3 $x1 [expr {$y - 0.3}] [lindex $xs 11] [expr {$y + 0.3}]
+    }
+    for {set c 1} {$c < 12} {incr c} {
+        set x [expr {[lindex $xs $c] + $side * 1.71}]
+        rect m3 [expr {$x - 0.3}] [expr {$y0 + $cap_pitch_y - 1.24}] [expr {$x + 0.3}] [expr {$y0 + 2 * $cap_pitch_y + 1.24}]
+    }
+
     for {set r 0} {$r < 4} {incr r} {
         for {set c 0} {$c < 13} {incr c} {
             set x [lindex $xs $c]
@@ -597,18 +606,30 @@ foreach {half side out plate} {p 1 outp plp n -1 outn pln} {
         lappend spines [list $net $x $y_exit fixed]
     }
 
-    # output sheet tab
-    set x [expr {$fill_x1 + $side * 0.5}]
-    rect m3 [expr {$x - 0.5}] [expr {$y_exit - 0.3}] [expr {$x + 0.5}] [expr {$y0 - 1.24}]
-    via3 $x $y_exit
-    lappend spines [list $out $x $y_exit fixed]
+    # output, out past the ring between its first two rows
+    set x [expr {[lindex $xs 0] + $side * 2.7}]
+    set x_out [expr {[lindex $xs 0] - $side * 2.5}]
+    set y_gap [expr {$y0 + $cap_pitch_y / 2.0}]
+    via3 $x [expr {$y0 + $cap_pitch_y}]
+    rect m4 [expr {$x - 0.2}] [expr {$y_gap - 0.2}] [expr {$x + 0.2}] [expr {$y0 + $cap_pitch_y}]
+    rect m4 $x [expr {$y_gap - 0.2}] $x_out [expr {$y_gap + 0.2}]
+    rect m4 [expr {$x_out - 0.2}] $y_exit [expr {$x_out + 0.2}] [expr {$y_gap + 0.2}]
+    lappend spines [list $out $x_out $y_exit fixed]
 
-    # CMFB sense capacitor beside the sheet
+    # ring to vss at the inner end
+    set x [expr {[lindex $xs 12] + $side * 2.7}]
+    via3 $x $y0
+    rect m4 [expr {$x - 0.2}] $y_exit [expr {$x + 0.2}] $y0
+    lappend spines [list vss $x $y_exit fixed]
+
+    # CMFB sense capacitor beside the array, its bottom plate on the output
     set x [expr {-$side * 5}]
     set y [expr {$y0 + 1.5 * $cap_pitch_y}]
-    place u_csense $x $y [expr {$side < 0}]
-    rect m3 $fill_x2 [expr {$y - 1.0}] [expr {$x - $side * 2.0}] [expr {$y + 1.0}]
-    set x [expr {$x - $side * 0.73}]
+    place u_csense $x $y [expr {$side > 0}]
+    set strap [expr {[lindex $xs 11] + $side * 1.71}]
+    via3 $strap $y
+    rect m4 $strap [expr {$y - 0.2}] [expr {$x - $side * 2.5}] [expr {$y + 0.2}]
+    set x [expr {$x + $side * 0.73}]
     rect m4 [expr {$x - 0.2}] $y_exit [expr {$x + 0.2}] [expr {$y - 1.705}]
     lappend spines [list cms $x $y_exit fixed]
 }
