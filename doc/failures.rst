@@ -3,7 +3,7 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Notes 27 to 31 quote runs on the drawn TIA core
+quote runs without mismatch made on 2026-12-23. Notes 27 to 32 quote runs on the drawn TIA core
 made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -118,5 +118,12 @@ run of that copy, which is not kept.
     and 104.98 at ss_cold (`signoff run signoff/tia.toml --only spec`). The bank switches now take
     their summing node down and their plate up, and the arrays' spines stop in the top channels.
     The coupling is 7.8 and 8.4 fF and the row reads 108.20 dBOhm at tt and 107.01 at ss_cold.
-    With 6.8 and 7.0 fF directly from summing node to output, each half carries 14.6 and 15.5 fF of
-    parasitic feedback at code 0 against the 8 fF that the design allows. Open.
+32. Dummy ring on the output. With the feedback arrays' ring of dummies shorted to the output,
+    each output carried 134 fF (P) and 142 fF (N) of extracted capacitance, and each summing node
+    6.8 fF directly to its output, 2.9 fF of which went through the ring. The ring
+    now sits on vss and the output leaves between the ring's first two rows. The outputs carry 115
+    and 122 fF, each summing node 3.9 and 4.1 fF directly to its output and 8.2 and 7.7 fF to the
+    bank plates, and `signoff run signoff/tia.toml` reads 108.59 dBOhm at tt and 107.35 at ss_cold.
+    That is 12.1 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
+    allows. Of that, each fixed 10 fF unit brings 0.54 fF, and each w = 4 um nfet bank switch
+    0.66 fF between its own drain and source strips (each alone, extracted by Magic). Open.
