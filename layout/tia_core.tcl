@@ -70,117 +70,140 @@ set res_pitch 2.2
 # down. The bank switches take their summing node down and their plate up, so
 # the two never run side by side: at code 0 every plate sits on its output,
 # and each fF between plate and summing node adds to the feedback.
-set rows {
-    {
-        {psub vss 0 {
-            {mirror vss vss vss} {mirror pb ib vss} {mirror vbp ib vss} {mirror cta ib vss}
-            {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
-            {mirror sn ib vss} {mirror sp ib vss} {mirror sn ib vss} {mirror sp ib vss}
-            {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss} |
-            {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
-            {mirror sn ib vss} {mirror sp ib vss} {mirror sn ib vss} {mirror sp ib vss}
-            {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
-            {mirror cta ib vss} {mirror pbf ib vss} {mirror ib ib vss} {mirror vss vss vss}
-        }}
-    }
-    {
-        {psub vss 0 {
-            {cmpair cmd cms cta} {cmpair cmc vcm cta} {ncasc outp vbn sn} {ncasc outn vbn sp}
-            {pair vss vss vss} {pair fn gp tail} |
-            {pair fp gn tail} {pair vss vss vss}
-            {ncasc outp vbn sn} {ncasc outn vbn sp} {cmpair cmd cms cta} {cmpair cmc vcm cta}
-        }}
-    }
-    {
-        {psub vss 0 {
-            {gatebias vgr ib vrb} {vbn vbn vbn nbs} {pair vss vss vss} {pair fp gn tail} |
-            {pair fn gp tail} {pair vss vss vss} {gatebias vrb ib vss}
-        }}
-    }
-    {
-        {nwell vdd 0 {
-            {fold vdd vdd vdd} {fold cmc cmc vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold fn cmg vdd}
-            {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
-            {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} |
-            {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd}
-            {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
-            {fold fp cmg vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold cmd cmd vdd} {fold xf pbf vdd}
-            {fold vdd vdd vdd}
-        }}
-    }
-    {
-        {nwell vdd 0 {
-            {pref pb pb vdd} {pref vbn pb vdd} {preplica vbp vbp pbs} {pbcasc pbf vbp xf}
-            {pcasc outp vbp fn} {pcasc outn vbp fp} |
-            {pcasc outp vbp fn} {pcasc outn vbp fp}
-        }}
-    }
-    {
-        {psub vss 0 {
-            {chain rdiv vdd rt1 rt2 rt3 vcm rb1 rb2 rb3 rb4 vss} {chain rpbs vdd pbs}
-            {chain rnbs nbs vss}
-        }}
-    }
-    {
-        {psub vss 0 {
-            {chain rservo outp sv1 sv2 sv3 sv4 sv5 sv6 sv7 svp} {chain rsense outp cr1 cms} |
-            {chain rsense outn cr2 cms} {chain rservo outn sw1 sw2 sw3 sw4 sw5 sw6 sw7 svn}
-        }}
-    }
-    {
-        {psub vss 0 {
-            {nmin bitb0 code0 vss} {nslow bitd0 bitb0 vss} {nlogic onb0 code0 an0} {nlogic an0 bitd0 vss}
-            {nlogic on0 onb0 vss} {nmin ro0 code0 vss} {nmin ro0 bitd0 vss} {nmin rob0 ro0 vss}
-            {nmin bitb1 code1 vss} {nslow bitd1 bitb1 vss} {nlogic onb1 code1 an1} {nlogic an1 bitd1 vss}
-            {nlogic on1 onb1 vss} {nmin ro1 code1 vss} {nmin ro1 bitd1 vss} {nmin rob1 ro1 vss} |
-            {nmin bitb2 code2 vss} {nslow bitd2 bitb2 vss} {nlogic onb2 code2 an2} {nlogic an2 bitd2 vss}
-            {nlogic on2 onb2 vss} {nmin ro2 code2 vss} {nmin ro2 bitd2 vss} {nmin rob2 ro2 vss}
-            {nmin bitb3 code3 vss} {nslow bitd3 bitb3 vss} {nlogic onb3 code3 an3} {nlogic an3 bitd3 vss}
-            {nlogic on3 onb3 vss} {nmin ro3 code3 vss} {nmin ro3 bitd3 vss} {nmin rob3 ro3 vss}
-            {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss}
-        }}
-    }
-    {
-        {nwell vdd 0 {
-            {pinv bitb0 code0 vdd} {pslow bitd0 bitb0 vdd} {pinv onb0 code0 vdd} {pinv onb0 bitd0 vdd}
-            {pdrive on0 onb0 vdd} {pdrive ro0 code0 op0} {pdrive op0 bitd0 vdd} {pinv rob0 ro0 vdd}
-            {pinv bitb1 code1 vdd} {pslow bitd1 bitb1 vdd} {pinv onb1 code1 vdd} {pinv onb1 bitd1 vdd}
-            {pdrive on1 onb1 vdd} {pdrive ro1 code1 op1} {pdrive op1 bitd1 vdd} {pinv rob1 ro1 vdd} |
-            {pinv bitb2 code2 vdd} {pslow bitd2 bitb2 vdd} {pinv onb2 code2 vdd} {pinv onb2 bitd2 vdd}
-            {pdrive on2 onb2 vdd} {pdrive ro2 code2 op2} {pdrive op2 bitd2 vdd} {pinv rob2 ro2 vdd}
-            {pinv bitb3 code3 vdd} {pslow bitd3 bitb3 vdd} {pinv onb3 code3 vdd} {pinv onb3 bitd3 vdd}
-            {pdrive on3 onb3 vdd} {pdrive ro3 code3 op3} {pdrive op3 bitd3 vdd} {pinv rob3 ro3 vdd}
-            {pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd}
-        }}
-    }
-    {
-        {nwell inp -29.2 {{pseudo inp vgr srp}}}
-        {nwell vcm 0 {
-            {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
-            {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {preset rs rst vcm}
-        }}
-        {nwell inn 12 {{pseudo inn vgr srn}}}
-    }
-    {
-        {psub vss 0 {
-            {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
-            {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
-            {nreturn outp ro0 plp0} |
-            {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
-            {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
-            {nmin inn rst srn}
-        } {inp inn}}
-    }
-    {
-        {nwell vdd 0 {
-            {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
-            {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
-            {preturn outp rob0 plp0} |
-            {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
-            {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
-            {preturn inn rstb srn}
-        } {inp inn}}
-    }
+set rows {}
+
+# tail, sinks and bias mirror
+lappend rows {
+    {psub vss 0 {
+        {mirror vss vss vss} {mirror pb ib vss} {mirror vbp ib vss} {mirror cta ib vss}
+        {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
+        {mirror sn ib vss} {mirror sp ib vss} {mirror sn ib vss} {mirror sp ib vss}
+        {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss} |
+        {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
+        {mirror sn ib vss} {mirror sp ib vss} {mirror sn ib vss} {mirror sp ib vss}
+        {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
+        {mirror cta ib vss} {mirror pbf ib vss} {mirror ib ib vss} {mirror vss vss vss}
+    }}
+}
+
+# input pair, nfet cascodes, CMFB pair
+lappend rows {
+    {psub vss 0 {
+        {cmpair cmd cms cta} {cmpair cmc vcm cta} {ncasc outp vbn sn} {ncasc outn vbn sp}
+        {pair vss vss vss} {pair fn gp tail} |
+        {pair fp gn tail} {pair vss vss vss}
+        {ncasc outp vbn sn} {ncasc outn vbn sp} {cmpair cmd cms cta} {cmpair cmc vcm cta}
+    }}
+}
+
+# input pair, cascode and pseudo-resistor bias
+lappend rows {
+    {psub vss 0 {
+        {gatebias vgr ib vrb} {vbn vbn vbn nbs} {pair vss vss vss} {pair fp gn tail} |
+        {pair fn gp tail} {pair vss vss vss} {gatebias vrb ib vss}
+    }}
+}
+
+# folding sources and CMFB diodes
+lappend rows {
+    {nwell vdd 0 {
+        {fold vdd vdd vdd} {fold cmc cmc vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold fn cmg vdd}
+        {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
+        {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} |
+        {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd}
+        {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
+        {fold fp cmg vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold cmd cmd vdd} {fold xf pbf vdd}
+        {fold vdd vdd vdd}
+    }}
+}
+
+# pfet cascodes and bias
+lappend rows {
+    {nwell vdd 0 {
+        {pref pb pb vdd} {pref vbn pb vdd} {preplica vbp vbp pbs} {pbcasc pbf vbp xf}
+        {pcasc outp vbp fn} {pcasc outn vbp fp} |
+        {pcasc outp vbp fn} {pcasc outn vbp fp}
+    }}
+}
+
+# common-mode divider and headroom resistors
+lappend rows {
+    {psub vss 0 {
+        {chain rdiv vdd rt1 rt2 rt3 vcm rb1 rb2 rb3 rb4 vss} {chain rpbs vdd pbs}
+        {chain rnbs nbs vss}
+    }}
+}
+
+# CMFB sense and servo resistors
+lappend rows {
+    {psub vss 0 {
+        {chain rservo outp sv1 sv2 sv3 sv4 sv5 sv6 sv7 svp} {chain rsense outp cr1 cms} |
+        {chain rsense outn cr2 cms} {chain rservo outn sw1 sw2 sw3 sw4 sw5 sw6 sw7 svn}
+    }}
+}
+
+# bank switch drive, nfets
+lappend rows {
+    {psub vss 0 {
+        {nmin bitb0 code0 vss} {nslow bitd0 bitb0 vss} {nlogic onb0 code0 an0} {nlogic an0 bitd0 vss}
+        {nlogic on0 onb0 vss} {nmin ro0 code0 vss} {nmin ro0 bitd0 vss} {nmin rob0 ro0 vss}
+        {nmin bitb1 code1 vss} {nslow bitd1 bitb1 vss} {nlogic onb1 code1 an1} {nlogic an1 bitd1 vss}
+        {nlogic on1 onb1 vss} {nmin ro1 code1 vss} {nmin ro1 bitd1 vss} {nmin rob1 ro1 vss} |
+        {nmin bitb2 code2 vss} {nslow bitd2 bitb2 vss} {nlogic onb2 code2 an2} {nlogic an2 bitd2 vss}
+        {nlogic on2 onb2 vss} {nmin ro2 code2 vss} {nmin ro2 bitd2 vss} {nmin rob2 ro2 vss}
+        {nmin bitb3 code3 vss} {nslow bitd3 bitb3 vss} {nlogic onb3 code3 an3} {nlogic an3 bitd3 vss}
+        {nlogic on3 onb3 vss} {nmin ro3 code3 vss} {nmin ro3 bitd3 vss} {nmin rob3 ro3 vss}
+        {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss}
+    }}
+}
+
+# bank switch drive, pfets
+lappend rows {
+    {nwell vdd 0 {
+        {pinv bitb0 code0 vdd} {pslow bitd0 bitb0 vdd} {pinv onb0 code0 vdd} {pinv onb0 bitd0 vdd}
+        {pdrive on0 onb0 vdd} {pdrive ro0 code0 op0} {pdrive op0 bitd0 vdd} {pinv rob0 ro0 vdd}
+        {pinv bitb1 code1 vdd} {pslow bitd1 bitb1 vdd} {pinv onb1 code1 vdd} {pinv onb1 bitd1 vdd}
+        {pdrive on1 onb1 vdd} {pdrive ro1 code1 op1} {pdrive op1 bitd1 vdd} {pinv rob1 ro1 vdd} |
+        {pinv bitb2 code2 vdd} {pslow bitd2 bitb2 vdd} {pinv onb2 code2 vdd} {pinv onb2 bitd2 vdd}
+        {pdrive on2 onb2 vdd} {pdrive ro2 code2 op2} {pdrive op2 bitd2 vdd} {pinv rob2 ro2 vdd}
+        {pinv bitb3 code3 vdd} {pslow bitd3 bitb3 vdd} {pinv onb3 code3 vdd} {pinv onb3 bitd3 vdd}
+        {pdrive on3 onb3 vdd} {pdrive ro3 code3 op3} {pdrive op3 bitd3 vdd} {pinv rob3 ro3 vdd}
+        {pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd}
+    }}
+}
+
+# pseudo-resistors and their replica
+lappend rows {
+    {nwell inp -29.2 {{pseudo inp vgr srp}}}
+    {nwell vcm 0 {
+        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
+        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {preset rs rst vcm}
+    }}
+    {nwell inn 12 {{pseudo inn vgr srn}}}
+}
+
+# bank and reset switches, nfets
+lappend rows {
+    {psub vss 0 {
+        {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
+        {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
+        {nreturn outp ro0 plp0} |
+        {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
+        {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
+        {nmin inn rst srn}
+    } {inp inn}}
+}
+
+# bank and reset switches, pfets
+lappend rows {
+    {nwell vdd 0 {
+        {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
+        {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
+        {preturn outp rob0 plp0} |
+        {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
+        {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
+        {preturn inn rstb srn}
+    } {inp inn}}
 }
 
 # ----------------------------------------------------------------------------
@@ -315,12 +338,10 @@ proc unit_terms {unit x flip nets down} {
     return $terms
 }
 
-set row_index 0
 foreach row $rows {
     set row_terms {}
     set row_cells {}
     set row_top 0
-    set row_bottom 0
     set row_rings {}
     set row_jumpers {}
     foreach group $row {
@@ -355,18 +376,12 @@ foreach row $rows {
                     set edge [expr {$edge + $side * $count * $res_pitch}]
                     # Node k joins strips k-1 and k, at the bottom for odd k.
                     for {set k 0} {$k <= $count} {incr k} {
-                        set net [lindex $nodes $k]
                         set y [expr {$k % 2 ? -$end : $end}]
+                        set x [lindex $xs [expr {min($k, $count - 1)}]]
                         if {$k > 0 && $k < $count} {
-                            set y [expr {$k % 2 ? -$end : $end}]
-                            lappend row_jumpers [list [lindex $xs [expr {$k - 1}]] [lindex $xs $k] $y]
-                            set x [lindex $xs $k]
-                        } elseif {$k == 0} {
-                            set x [lindex $xs 0]
-                        } else {
-                            set x [lindex $xs end]
+                            lappend row_jumpers [list [lindex $xs [expr {$k - 1}]] $x $y]
                         }
-                        lappend row_terms [list $net $x $y [expr {$y > 0 ? "up" : "down"}] chain]
+                        lappend row_terms [list [lindex $nodes $k] $x $y [expr {$y > 0 ? "up" : "down"}] chain]
                     }
                     set top [expr {max($top, $l / 2.0 + 2.1)}]
                 } else {
@@ -399,7 +414,6 @@ foreach row $rows {
     lappend rings $row_rings
     lappend jumpers $row_jumpers
     lappend extent $row_top
-    incr row_index
 }
 
 # ----------------------------------------------------------------------------
@@ -407,6 +421,7 @@ foreach row $rows {
 # ----------------------------------------------------------------------------
 # Channel k lies under row k. Its lower tracks take the up stubs of row k-1,
 # its upper tracks the down stubs of row k, so no two stubs cross.
+# A net with one terminal is a joint inside a resistor chain and gets no stub.
 set count {}
 foreach row_terms $terms {
     foreach term $row_terms {dict incr count [lindex $term 0]}
@@ -543,10 +558,10 @@ foreach {half side out plate} {p 1 outp plp n -1 outn pln} {
     set xc [expr {-$side * $array_centre}]
     set xs {}
     for {set c 0} {$c < 13} {incr c} {lappend xs [expr {$xc + $side * ($c - 6) * $cap_pitch_x}]}
+
     # bottom plates, the ring on vss and the units inside on the output
-    set ring_y [list $y0 [expr {$y0 + 3 * $cap_pitch_y}]]
     set top_y [expr {$y0 + 3 * $cap_pitch_y + 1.24}]
-    foreach y $ring_y {
+    foreach y [list $y0 [expr {$y0 + 3 * $cap_pitch_y}]] {
         rect m3 [lindex $xs 0] [expr {$y - 0.3}] [expr {[lindex $xs 12] + $side * 3.0}] [expr {$y + 0.3}]
     }
     foreach c {0 12} {
@@ -731,13 +746,11 @@ dict for {key xs} $track_x {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
+# Each port is labelled once, on m3 at a stub of its first track.
 foreach net {inp inn gp gn outp outn cmc cmg svp svn srp srn code0 code1 code2 code3 ib vdd vss} {
-    set key [lindex [lsearch -inline -glob [dict keys $track_x] "$net *"] 0]
-    set xs [dict get $track_x [lsearch -inline -glob [dict keys $track_x] "$net *"]]
-    lassign [lsearch -inline -glob [dict keys $track_x] "$net *"] net k group
-    set x [tcl::mathfunc::min {*}$xs]
-    set y [track_of $net $k $group]
-    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    set key [lsearch -inline -glob [dict keys $track_x] "$net *"]
+    lassign $key net k group
+    square [tcl::mathfunc::min {*}[dict get $track_x $key]] [track_of $net $k $group] 0.1
     label $net c metal3
 }
 
