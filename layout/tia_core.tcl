@@ -63,7 +63,9 @@ set res_pitch 2.2
 # ----------------------------------------------------------------------------
 # Rows, bottom to top
 # ----------------------------------------------------------------------------
-# A row holds tap-ringed groups: {well net centre entries down}. A device
+# A row holds tap-ringed groups: {well net centre entries down}. An ntap
+# group has a bare well with a tap at each end, to keep a summing node's well
+# small. A device
 # entry is {unit drain gate source}, a resistor entry {chain unit node node
 # ...}, and "|" marks the group centre, right of which units are mirrored.
 # Drains and sources go up to the channel above, except those on the nets in
@@ -174,12 +176,12 @@ lappend rows {
 
 # pseudo-resistors and their replica
 lappend rows {
-    {nwell inp -29.2 {{pseudo inp vgr srp}}}
+    {ntap inp -29.2 {{pseudo inp vgr srp}}}
     {nwell vcm 0 {
         {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
         {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {preset rs rst vcm}
     }}
-    {nwell inn 12 {{pseudo inn vgr srn}}}
+    {ntap inn 12 {{pseudo inn vgr srn}}}
 }
 
 # bank and reset switches, nfets
@@ -401,6 +403,13 @@ foreach row $rows {
                 set xmax [expr {max($xmax, $edge)}]
             }
         }
+        if {$well eq "ntap"} {
+            set taps [list [expr {$xmin - 0.7}] [expr {$xmax - $gap + 0.7}]]
+            lappend row_rings [list $well $ring_net [expr {$xmin - 1.3}] [expr {$xmax - $gap + 1.3}] $top $taps]
+            foreach tap $taps {lappend row_terms [list $ring_net $tap 0 up tap]}
+            set row_top [expr {max($row_top, $top + 0.6)}]
+            continue
+        }
         set ring_x1 [expr {$xmin - $ring_gap}]
         set ring_x2 [expr {$xmax + $ring_gap}]
         set ring_y [expr {$top + $ring_gap}]
@@ -496,9 +505,18 @@ for {set k 0} {$k < $rows_count} {incr k} {
         place $name $x $yc $flip
     }
 
-    # tap rings
+    # tap rings, and the bare wells of the pseudo-resistors
     foreach ring [lindex $rings $k] {
-        lassign $ring well net x1 x2 half
+        lassign $ring well net x1 x2 half taps
+        if {$well eq "ntap"} {
+            rect nwell $x1 [expr {$yc - $half}] $x2 [expr {$yc + $half}]
+            foreach tap $taps {
+                rect nsd [expr {$tap - 0.205}] [expr {$yc - 0.205}] [expr {$tap + 0.205}] [expr {$yc + 0.205}]
+                rect nsc [expr {$tap - 0.085}] [expr {$yc - 0.085}] [expr {$tap + 0.085}] [expr {$yc + 0.085}]
+                rect li [expr {$tap - 0.085}] [expr {$yc - 0.205}] [expr {$tap + 0.085}] [expr {$yc + 0.205}]
+            }
+            continue
+        }
         box values [q $x1]um [q [expr {$yc - $half}]]um [q $x2]um [q [expr {$yc + $half}]]um
         if {$well eq "nwell"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
     }
@@ -522,7 +540,8 @@ for {set k 0} {$k < $rows_count} {incr k} {
             dict lappend track_x "$net $k upper" $x
         }
         switch [lindex $kind 0] {
-            ring    {square $x $y 0.085; paint mcon; via1 $x $y ew ns}
+            ring    -
+            tap     {square $x $y 0.085; paint mcon; via1 $x $y ew ns}
             chain   {via1 $x $y ns}
             jog {
                 # A drain or source taken down steps outward first, clear of
