@@ -3,7 +3,7 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Notes 27 to 32 quote runs on the drawn TIA core
+quote runs without mismatch made on 2026-12-23. Notes 27 to 33 quote runs on the drawn TIA core
 made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -124,6 +124,14 @@ run of that copy, which is not kept.
     now sits on vss and the output leaves between the ring's first two rows. The outputs carry 115
     and 122 fF, each summing node 3.9 and 4.1 fF directly to its output and 8.2 and 7.7 fF to the
     bank plates, and `signoff run signoff/tia.toml` reads 108.59 dBOhm at tt and 107.35 at ss_cold.
-    That is 12.1 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
+    After note 33 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
+    carries 12.0 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
     allows. Of that, each fixed 10 fF unit brings 0.54 fF, and each w = 4 um nfet bank switch
     0.66 fF between its own drain and source strips (each alone, extracted by Magic). Open.
+33. Pseudo-resistor wells. Each pseudo-resistor's well is its summing node. With a tap ring
+    around each well the summing nodes carried 67.1 and 64.6 fF of extracted capacitance, and a copy
+    of the layout script with those two rings left unconnected showed 20 fF of it in the wells.
+    Each well is now bare, with an n-tap at each end, because one tap left the far end of the
+    16 um device more than 15 um from it (LU.3 in Magic's rules). The summing nodes carry 57.1 and
+    54.7 fF, and `signoff run signoff/tia.toml` reads 108.63 dBOhm at tt, 107.40 at ss_cold and
+    109.67 at ff_hot.

@@ -48,15 +48,15 @@ run on 2026-12-23.
 
 | figure | schematic | extracted | bench |
 |---|---|---|---|
-| zt_code0_dbohm | 111.11 | 108.59 | tia_ac |
-| tuning_db | 12.99 | 11.95 | tia_ac |
-| pm_min_deg | 86.3 | 82.6 | tia_loop |
+| zt_code0_dbohm | 111.11 | 108.63 | tia_ac |
+| tuning_db | 12.99 | 11.99 | tia_ac |
+| pm_min_deg | 86.3 | 82.3 | tia_loop |
 | cmfb_pm_min_deg | 69.7 | 62.8 | tia_loop |
-| servo_pm_min_deg | 91.5 | 92.0 | tia_loop |
-| gain_10mhz_code0 | 7.09 | 4.67 | tia_loop |
+| servo_pm_min_deg | 91.5 | 92.1 | tia_loop |
+| gain_10mhz_code0 | 7.09 | 4.85 | tia_loop |
 
-In `signoff/tia.toml` the extracted transimpedance at code 0 reads 108.59 dBOhm at tt, 107.35 at
-ss_cold and 109.62 at ff_hot against the specification's 106.
+In `signoff/tia.toml` the extracted transimpedance at code 0 reads 108.63 dBOhm at tt, 107.40 at
+ss_cold and 109.67 at ff_hot against the specification's 106.
 
 ## 2. Use
 
