@@ -18,8 +18,8 @@ $(COSIM): benches/models/calibrator_cosim.sv logic/calibrator.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -s calibrator_cosim -o $@ $^
 
-# Magic always exits 0, so a script that stops early is caught by its missing
-# closing line.
+# Magic exits 0 even when the script stops on an error, so the log's closing
+# line is checked.
 $(LAYOUT): layout/tia_core.tcl
 	mkdir -p build/layout
 	rm -f $@
@@ -28,10 +28,10 @@ $(LAYOUT): layout/tia_core.tcl
 	test -f $@
 
 # Whole loop at the typical corner
-loop: $(COSIM)
+loop: $(COSIM) $(LAYOUT)
 	signoff sim signoff/antler.toml loop_start --corner tt --samples 0
 
-# Unit tests, then the whole sign-off run
+# Unit tests, then both sign-off runs
 test: $(COSIM) $(LAYOUT)
 	python3 -m pytest -q tests
 	signoff run signoff/tia.toml
