@@ -8,7 +8,7 @@ COSIM  := build/cosim/calibrator_cosim.vvp
 LAYOUT := build/layout/tia_core.gds
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout loop test clean
+.PHONY: all layout loop test crossings mismatch clean
 
 all: $(COSIM) $(LAYOUT)
 
@@ -30,6 +30,27 @@ $(LAYOUT): layout/tia_core.tcl
 # Whole loop at the typical corner
 loop: $(COSIM) $(LAYOUT)
 	signoff sim signoff/antler.toml loop_start --corner tt --samples 0
+
+# Corner crossings, each block's shortest bench and the whole loop (outside CI)
+CROSSINGS       := ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low
+CROSSING_BENCHES := bias_start tia_ac tia_loop vref_loop loop_open det_trip loop_start
+
+crossings: $(COSIM) $(LAYOUT)
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
+	  done; \
+	done
+
+# 100-sample mismatch of the detector and the whole loop at tt (outside CI)
+mismatch: $(COSIM) $(LAYOUT)
+	mkdir -p build/mismatch
+	signoff sim signoff/antler.toml det_trip --corner tt --samples 100 \
+	  --out build/mismatch/det_trip > build/mismatch/det_trip.txt 2>&1
+	signoff sim signoff/antler.toml loop_start --corner tt --samples 100 \
+	  --out build/mismatch/loop_start > build/mismatch/loop_start.txt 2>&1
 
 # Unit tests, then both sign-off runs
 test: $(COSIM) $(LAYOUT)

@@ -3,7 +3,7 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Notes 27 to 33 quote runs on the drawn TIA core
+quote runs without mismatch made on 2026-12-23. Notes 37 to 43 quote runs on the drawn TIA core
 made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -94,41 +94,90 @@ run of that copy, which is not kept.
     at 0.44 to 0.46 V against vcm at 0.90 V, while the summing nodes stay at 0.89 V, so pk sits
     0.11 V below rep and below never falls (a copy of the run with the detector nodes saved).
     Open, with the TIA's common-mode loop.
-27. Wells of the pseudo-resistor row. The first placement put the wells of the two pseudo-resistor
+27. Pseudo-resistor size with no model. A pfet_01v8 of w = 0.42 and l = 20 stops ngspice at ss
+    ("Pclm is not positive"), and the tia_ac run at ss_cold still printed figures (7.5 dB of
+    tuning). The pseudo-resistors use l = 16, which every corner accepts.
+28. Pseudo-resistor gate bias. A replica pfet_01v8 with its body on vdd could not carry its
+    tens of nA with its source on vcm, because the threshold is near 1 V before the body effect,
+    so the gate bias sat at vss. The replica and each pseudo-resistor now sit in wells of their
+    own, tied to their sources.
+29. CMFB margin with the averaged sense. With the whole folding current under the CMFB,
+    tia_loop gave 36.7 degrees at tt and 26.9 at ff_hot, code 15 (codes 0 and 15 only). The diode
+    pole at the folding-source gates sat near the 100 MHz crossover. Each folding source is now
+    70 uA from a fixed diode, whose cascode gives it the sources' Vsd, and 30 uA that the CMFB
+    trims, so the CMFB drives a third of the gate. tia_loop gives 53.8 degrees or more at every
+    corner and code. The trimmed share must cover the spread between the fixed part and the
+    current the branch needs, and a fifth was too little at ss_cold and ff_hot.
+30. Bank switches at ss_cold. The transmission gates of regular devices measured 190 kOhm at
+    ss_cold and 7.4 kOhm at tt with the summing nodes near 0.85 V, because the pfet_01v8
+    threshold is near 1.1 V cold, and tia_ac read 10.77 dB of tuning at ss_cold. The summing-node
+    switches are now lvt, w = 4 for the two large bits and w = 2 for the others (about 5 kOhm for
+    the largest at ss_cold). tia_ac gives 12.7 dB at every corner.
+31. Floating node inside a pseudo-resistor. Two pseudo-resistor pfets in series had their well on
+    the node between them. Its only DC path was the two devices, and when the gate bias settled
+    0.55 V downwards after reset that node went to -1.2 V. The drain junctions then conducted and
+    pulled the summing nodes 65 mV below the output common mode (loop_start at tt, nodes saved).
+    Each side now has one device with its well on the summing node, and the reset holds the gate
+    bias at vss, so it settles from the conducting side within a few hundred ns.
+32. Offset after a code step (the cause of the growing offset in the second review). A bank unit
+    parked on a fixed level holds the output's instantaneous swing. Switched in mid-cycle, it
+    leaves a differential offset of up to the swing times its share of Cf, which the servo
+    removes only over tens of us. loop_start at ff_hot read 52.5 mV after two steps. Idle units
+    are now shorted to their own output, so they hold no charge, and the same run reads 0.04 mV.
+    A later run at ff_hot, with the lock at another phase, read 44 mV, so that cure alone is not
+    enough (note 33).
+33. Offset from the reset. The loop began to oscillate while the reset still held the summing
+    nodes, and the swing through the switches left about 8 mV of differential offset at release,
+    which the servo holds for tens of us. The reset now also shorts the outputs together, so
+    the loop starts at release. loop_start (no mismatch) reads 2.0 mV at tt and 12.5 mV at
+    ff_hot, where the lock follows two code steps. Open at ff_hot and ss_cold.
+34. Limiter lag with the repaired TIA. With the TIA's tail saturated at 1.62 V, loop_open read
+    -8.3 to +1.7 degrees over the corners. xr7 and xr8 at l = 160 take 3 degrees of lag out, so it
+    reads -5.4 to +5.1 degrees, and the loop gain at code 0 rises to 6.1 to 8.2.
+35. Lock at ss_cold. With the repaired TIA, loop_start at ss_cold (no mismatch) oscillated at
+    0.48 Vppd at code 0, on the lower trip, so the first step up fell below the window and the
+    code hunted between 0 and 1 until the run ended. The drive load is now l = 11.2 (0.56 Vppd
+    fundamental), and the same run locks at 107.5 cycles at 0.52 Vppd.
+36. Servo at ss_cold. The pseudo-resistor gate bias bottoms out at vss at ss_cold, where the
+    summing nodes sit near 0.83 V and the pfet_01v8 threshold is near 1 V, so with l = 16 the
+    resistance rose to 1.2 GOhm and a code step's offset stayed 30 mV at 16 us (loop_start,
+    no mismatch). With l = 4 and the replica four times wider it is 226 MOhm at ss_cold, 126 at
+    tt and 160 at ff_hot (operating point), and the same runs read 14.5, 3.0 and 9.5 mV.
+37. Wells of the pseudo-resistor row. The first placement put the wells of the two pseudo-resistor
     pairs over the replica's own well. Magic then found a pfet of l = 0 and every replica finger
     shorted to one well (`signoff extract signoff/tia.toml tia_core`). The groups of a row are now
     placed with their wells at least 1.27 um apart.
-28. Short units at the smallest pitch. The kit's generator leaves the upper gate pad of a unit
+38. Short units at the smallest pitch. The kit's generator leaves the upper gate pad of a unit
     with l of 0.35 um or less at 0.071 um2, under the m1 minimum of 0.083 um2, and a via1 with its
     m2 widened on both ends came within 0.125 um of the gate via of a w = 0.42 um unit (`signoff
     run signoff/tia.toml --only drc`). Each unit now carries an m1 patch on that pad, and every via1
     widens its m1 and m2 along the strip or across the gate pad only.
-29. MIM top plates. A via4 or m4 drawn over a top plate splits the generator's plate contact into
+39. MIM top plates. A via4 or m4 drawn over a top plate splits the generator's plate contact into
     pieces narrower than 0.32 um, and a via4's own m5 is under the 1.6 um m5 minimum (`signoff run
     signoff/tia.toml --only drc`). Column straps and via4 landings now sit between the plates, and
     each m5 exit covers both of its via4s.
-30. Summing node to output in the arrays. With one m3 sheet under each array, the extracted core
+40. Summing node to output in the arrays. With one m3 sheet under each array, the extracted core
     held 6.36 fF from each summing node to its output, against the 1 fF of the estimated wire
     load. Magic gives each 10 fF unit 0.54 fF between its plates beyond the device itself, so the
     four fixed units bring 2.2 fF of it. Narrow m3 straps in place of the sheet cut it to 4.9 fF.
-31. Bank plates at code 0. Once the idle units were shorted to their outputs, every fF between a
+41. Bank plates at code 0. Once the idle units were shorted to their outputs, every fF between a
     plate and its summing node became feedback at code 0. The first layout of the merged schematic
     held 25.8 fF (P half) and 33.9 fF (N half) of such coupling, mostly between the stubs of each
     bank switch's two sides, and the extracted transimpedance at code 0 fell to 105.86 dBOhm at tt
     and 104.98 at ss_cold (`signoff run signoff/tia.toml --only spec`). The bank switches now take
     their summing node down and their plate up, and the arrays' spines stop in the top channels.
     The coupling is 7.8 and 8.4 fF and the row reads 108.20 dBOhm at tt and 107.01 at ss_cold.
-32. Dummy ring on the output. With the feedback arrays' ring of dummies shorted to the output,
+42. Dummy ring on the output. With the feedback arrays' ring of dummies shorted to the output,
     each output carried 134 fF (P) and 142 fF (N) of extracted capacitance, and each summing node
     6.8 fF directly to its output, 2.9 fF of which went through the ring. The ring
     now sits on vss and the output leaves between the ring's first two rows. The outputs carry 115
     and 122 fF, each summing node 3.9 and 4.1 fF directly to its output and 8.2 and 7.7 fF to the
     bank plates, and `signoff run signoff/tia.toml` reads 108.59 dBOhm at tt and 107.35 at ss_cold.
-    After note 33 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
+    After note 43 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
     carries 12.0 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
     allows. Of that, each fixed 10 fF unit brings 0.54 fF, and each w = 4 um nfet bank switch
     0.66 fF between its own drain and source strips (each alone, extracted by Magic). Open.
-33. Pseudo-resistor wells. Each pseudo-resistor's well is its summing node. With a tap ring
+43. Pseudo-resistor wells. Each pseudo-resistor's well is its summing node. With a tap ring
     around each well the summing nodes carried 67.1 and 64.6 fF of extracted capacitance, and a copy
     of the layout script with those two rings left unconnected showed 20 fF of it in the wells.
     Each well is now bare, with an n-tap at each end, because one tap left the far end of the
