@@ -21,7 +21,7 @@ set units {
     nslow       nfet_01v8                      0.42    0.8
     nlogic      nfet_01v8                      0.84    0.15
     nreturn     nfet_01v8_lvt                  0.42    0.15
-    nbank1      nfet_01v8_lvt                  2       0.15
+    nbank1      nfet_01v8_lvt                  1       0.15
     nbank2      nfet_01v8_lvt                  4       0.15
     fold        pfet_01v8_lvt                  4.4     0.5
     pcasc       pfet_01v8_lvt                  4       0.35
@@ -34,11 +34,11 @@ set units {
     pslow       pfet_01v8                      0.84    0.8
     pdrive      pfet_01v8                      1.68    0.15
     preturn     pfet_01v8_lvt                  0.42    0.35
-    pbank1      pfet_01v8_lvt                  2       0.35
+    pbank1      pfet_01v8_lvt                  1       0.35
     pbank2      pfet_01v8_lvt                  4       0.35
-    gatereplica pfet_01v8                      10      0.5
+    gatereplica pfet_01v8                      8       0.5
     preset      pfet_01v8_lvt                  1       0.35
-    pseudo      pfet_01v8                      0.42    16
+    pseudo      pfet_01v8                      0.84    4
     rsense      res_high_po_0p35               0.35    125
     rservo      res_high_po_0p35               0.35    125
     rdiv        res_high_po_0p35               0.35    20
@@ -176,12 +176,13 @@ lappend rows {
 
 # pseudo-resistors and their replica
 lappend rows {
-    {ntap inp -29.2 {{pseudo inp vgr srp}}}
-    {nwell vcm 0 {
-        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
-        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {preset rs rst vcm}
+    {ntap inp -20.7 {{pseudo inp vgr srp}}}
+    {nwell cms 0 {
+        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} |
+        {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs}
+        {preset rs rst cms}
     }}
-    {ntap inn 12 {{pseudo inn vgr srn}}}
+    {ntap inn 15.5 {{pseudo inn vgr srn}}}
 }
 
 # bank and reset switches, nfets
@@ -189,7 +190,7 @@ lappend rows {
     {psub vss 0 {
         {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
         {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
-        {nreturn outp ro0 plp0} |
+        {nreturn outp ro0 plp0} {nreturn outp rst outn} |
         {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
         {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
         {nmin inn rst srn}
@@ -201,7 +202,7 @@ lappend rows {
     {nwell vdd 0 {
         {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
         {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
-        {preturn outp rob0 plp0} |
+        {preturn outp rob0 plp0} {preturn outp rstb outn} |
         {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
         {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
         {preturn inn rstb srn}
