@@ -155,7 +155,7 @@ lappend rows {
         {nlogic on2 onb2 vss} {nmin ro2 code2 vss} {nmin ro2 bitd2 vss} {nmin rob2 ro2 vss}
         {nmin bitb3 code3 vss} {nslow bitd3 bitb3 vss} {nlogic onb3 code3 an3} {nlogic an3 bitd3 vss}
         {nlogic on3 onb3 vss} {nmin ro3 code3 vss} {nmin ro3 bitd3 vss} {nmin rob3 ro3 vss}
-        {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss}
+        {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nreturn outp rst outn}
     }}
 }
 
@@ -170,7 +170,7 @@ lappend rows {
         {pdrive on2 onb2 vdd} {pdrive ro2 code2 op2} {pdrive op2 bitd2 vdd} {pinv rob2 ro2 vdd}
         {pinv bitb3 code3 vdd} {pslow bitd3 bitb3 vdd} {pinv onb3 code3 vdd} {pinv onb3 bitd3 vdd}
         {pdrive on3 onb3 vdd} {pdrive ro3 code3 op3} {pdrive op3 bitd3 vdd} {pinv rob3 ro3 vdd}
-        {pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd}
+        {pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {preturn outp rstb outn}
     }}
 }
 
@@ -190,7 +190,7 @@ lappend rows {
     {psub vss 0 {
         {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
         {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
-        {nreturn outp ro0 plp0} {nreturn outp rst outn} |
+        {nreturn outp ro0 plp0} |
         {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
         {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
         {nmin inn rst srn}
@@ -202,7 +202,7 @@ lappend rows {
     {nwell vdd 0 {
         {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
         {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
-        {preturn outp rob0 plp0} {preturn outp rstb outn} |
+        {preturn outp rob0 plp0} |
         {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
         {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
         {preturn inn rstb srn}
