@@ -235,8 +235,8 @@ The third round recomputed the revised plan by hand.
 ---------------------------
 
 The repairs were built with three departures from the plan. None has had a review of its own by
-readers outside the work, which the plan asks of a change to it, so each stays listed in
-``signoff/pending`` until one is held.
+readers outside the work, which the plan asks of a change to it, so they stay listed in
+``signoff/pending`` (plan_departures_review) until one is held.
 
 * Idle bank units are shorted to their own output instead of parked on the common-mode
   reference. A unit parked on a fixed level holds the output's instantaneous swing, and switching
@@ -264,3 +264,8 @@ The following cases remain open. Each stands in ``signoff/pending``.
 * Lock at ss_cold. The code-0 amplitude there is about 0.48 Vppd, at the lower trip, so the
   first step up falls below the window and the code hunts. The calibrator's reversal rule (R20)
   is part of the calibrator revision.
+* Detector (R13, R18, R19's detector part). A rework met ``det_trip`` on its own, but no
+  ``loop_start`` run at tt locked with it, so the previous detector stands (Design failures,
+  note 37).
+* Parasitic feedback of the drawn core. The extraction carries about 12 fF at code 0 against the
+  8 fF budget of R9 (Design failures, note 43).

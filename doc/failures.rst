@@ -179,7 +179,7 @@ from a run of that copy, which is not kept.
     now sits on vss and the output leaves between the ring's first two rows. The outputs carry 115
     and 122 fF, each summing node 3.9 and 4.1 fF directly to its output and 8.2 and 7.7 fF to the
     bank plates, and `signoff run signoff/tia.toml` reads 108.59 dBOhm at tt and 107.35 at ss_cold.
-    After note 43 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
+    With the ring moved, the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
     carries 12.0 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
     allows. Of that, each fixed 10 fF unit brings 0.54 fF, and each w = 4 um nfet bank switch
     0.66 fF between its own drain and source strips (each alone, extracted by Magic). Open.
