@@ -3,7 +3,7 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Notes 37 to 43 quote runs on the drawn TIA core
+quote runs without mismatch made on 2026-12-23. Notes 37 to 44 quote runs on the drawn TIA core
 made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -184,3 +184,10 @@ run of that copy, which is not kept.
     16 um device more than 15 um from it (LU.3 in Magic's rules). The summing nodes carry 57.1 and
     54.7 fF, and `signoff run signoff/tia.toml` reads 108.63 dBOhm at tt, 107.40 at ss_cold and
     109.67 at ff_hot.
+44. Reset short between the outputs. Placed at the middle of the bank switch rows, the reset
+    switches that short the outputs raised the P half's summing node to output capacitance from
+    3.9 to 5.3 fF, while the N half's stayed at 3.9 fF (`signoff extract signoff/tia.toml
+    tia_core`). They now sit at the end of the bank drive rows, and both halves hold 3.9 fF
+    directly and 7.2 and 7.1 fF to the plates, 11.0 fF of parasitic feedback at code 0 against the
+    8 fF that the design allows. The outputs carry 139 fF each, 23 fF more, and `signoff run
+    signoff/tia.toml` reads 108.79 dBOhm at tt, 107.54 at ss_cold and 109.86 at ff_hot. Open.

@@ -44,19 +44,19 @@ its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an 
 `cells/tia_core.spice`. Its capacitance-only extraction replaces the schematic in
 `signoff/antler.toml`. The table compares the extracted core with its schematic at tt, from
 `signoff sim signoff/antler.toml BENCH --corner tt --samples 0` with and without `--schematic`,
-run on 2026-12-23.
+run on 2026-12-23. The schematic no longer carries estimated wire loads, so its column has none.
 
 | figure | schematic | extracted | bench |
 |---|---|---|---|
-| zt_code0_dbohm | 111.11 | 108.63 | tia_ac |
-| tuning_db | 12.99 | 11.99 | tia_ac |
-| pm_min_deg | 86.3 | 82.3 | tia_loop |
-| cmfb_pm_min_deg | 69.7 | 62.8 | tia_loop |
-| servo_pm_min_deg | 91.5 | 92.1 | tia_loop |
-| gain_10mhz_code0 | 7.09 | 4.85 | tia_loop |
+| zt_code0_dbohm | 111.15 | 108.79 | tia_ac |
+| tuning_db | 13.01 | 12.13 | tia_ac |
+| pm_min_deg | 85.7 | 82.1 | tia_loop |
+| cmfb_pm_min_deg | 72.2 | 64.7 | tia_loop |
+| servo_pm_min_deg | 89.2 | 91.2 | tia_loop |
+| gain_10mhz_code0 | 7.50 | 4.90 | tia_loop |
 
-In `signoff/tia.toml` the extracted transimpedance at code 0 reads 108.63 dBOhm at tt, 107.40 at
-ss_cold and 109.67 at ff_hot against the specification's 106.
+In `signoff/tia.toml` the extracted transimpedance at code 0 reads 108.79 dBOhm at tt, 107.54 at
+ss_cold and 109.86 at ff_hot against the specification's 106.
 
 ## 2. Use
 
