@@ -3,7 +3,7 @@ Design failures
 
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
-quote runs without mismatch made on 2026-12-23. Notes 37 to 44 quote runs on the drawn TIA core
+quote runs without mismatch made on 2026-12-23. Notes 38 to 45 quote runs on the drawn TIA core
 made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -143,48 +143,55 @@ run of that copy, which is not kept.
     resistance rose to 1.2 GOhm and a code step's offset stayed 30 mV at 16 us (loop_start,
     no mismatch). With l = 4 and the replica four times wider it is 226 MOhm at ss_cold, 126 at
     tt and 160 at ff_hot (operating point), and the same runs read 14.5, 3.0 and 9.5 mV.
-37. Wells of the pseudo-resistor row. The first placement put the wells of the two pseudo-resistor
+37. Detector rework in the loop. A rework of the window detector (half-wave holds read as their
+    mean, a matched threshold return, 400 um2 comparators) met det_trip on its own, but in
+    loop_start at tt no run locked (nominal and four samples). With the nodes saved, pk rose to
+    0.94 V above rep while the TIA swung 0.64 Vppd, against about 0.09 V in det_trip, and above
+    stayed set, so the code climbed and the offset reached 125 mV. The cause was not found in this
+    work, so the rework was taken out again and the previous detector stands, with R13, R18 and
+    R19's detector part open.
+38. Wells of the pseudo-resistor row. The first placement put the wells of the two pseudo-resistor
     pairs over the replica's own well. Magic then found a pfet of l = 0 and every replica finger
     shorted to one well (`signoff extract signoff/tia.toml tia_core`). The groups of a row are now
     placed with their wells at least 1.27 um apart.
-38. Short units at the smallest pitch. The kit's generator leaves the upper gate pad of a unit
+39. Short units at the smallest pitch. The kit's generator leaves the upper gate pad of a unit
     with l of 0.35 um or less at 0.071 um2, under the m1 minimum of 0.083 um2, and a via1 with its
     m2 widened on both ends came within 0.125 um of the gate via of a w = 0.42 um unit (`signoff
     run signoff/tia.toml --only drc`). Each unit now carries an m1 patch on that pad, and every via1
     widens its m1 and m2 along the strip or across the gate pad only.
-39. MIM top plates. A via4 or m4 drawn over a top plate splits the generator's plate contact into
+40. MIM top plates. A via4 or m4 drawn over a top plate splits the generator's plate contact into
     pieces narrower than 0.32 um, and a via4's own m5 is under the 1.6 um m5 minimum (`signoff run
     signoff/tia.toml --only drc`). Column straps and via4 landings now sit between the plates, and
     each m5 exit covers both of its via4s.
-40. Summing node to output in the arrays. With one m3 sheet under each array, the extracted core
+41. Summing node to output in the arrays. With one m3 sheet under each array, the extracted core
     held 6.36 fF from each summing node to its output, against the 1 fF of the estimated wire
     load. Magic gives each 10 fF unit 0.54 fF between its plates beyond the device itself, so the
     four fixed units bring 2.2 fF of it. Narrow m3 straps in place of the sheet cut it to 4.9 fF.
-41. Bank plates at code 0. Once the idle units were shorted to their outputs, every fF between a
+42. Bank plates at code 0. Once the idle units were shorted to their outputs, every fF between a
     plate and its summing node became feedback at code 0. The first layout of the merged schematic
     held 25.8 fF (P half) and 33.9 fF (N half) of such coupling, mostly between the stubs of each
     bank switch's two sides, and the extracted transimpedance at code 0 fell to 105.86 dBOhm at tt
     and 104.98 at ss_cold (`signoff run signoff/tia.toml --only spec`). The bank switches now take
     their summing node down and their plate up, and the arrays' spines stop in the top channels.
     The coupling is 7.8 and 8.4 fF and the row reads 108.20 dBOhm at tt and 107.01 at ss_cold.
-42. Dummy ring on the output. With the feedback arrays' ring of dummies shorted to the output,
+43. Dummy ring on the output. With the feedback arrays' ring of dummies shorted to the output,
     each output carried 134 fF (P) and 142 fF (N) of extracted capacitance, and each summing node
     6.8 fF directly to its output, 2.9 fF of which went through the ring. The ring
     now sits on vss and the output leaves between the ring's first two rows. The outputs carry 115
     and 122 fF, each summing node 3.9 and 4.1 fF directly to its output and 8.2 and 7.7 fF to the
     bank plates, and `signoff run signoff/tia.toml` reads 108.59 dBOhm at tt and 107.35 at ss_cold.
-    After note 43 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
+    After note 44 the summing nodes hold 3.85 and 4.0 fF directly to their outputs, so each half
     carries 12.0 and 11.7 fF of parasitic feedback at code 0 against the 8 fF that the design
     allows. Of that, each fixed 10 fF unit brings 0.54 fF, and each w = 4 um nfet bank switch
     0.66 fF between its own drain and source strips (each alone, extracted by Magic). Open.
-43. Pseudo-resistor wells. Each pseudo-resistor's well is its summing node. With a tap ring
+44. Pseudo-resistor wells. Each pseudo-resistor's well is its summing node. With a tap ring
     around each well the summing nodes carried 67.1 and 64.6 fF of extracted capacitance, and a copy
     of the layout script with those two rings left unconnected showed 20 fF of it in the wells.
     Each well is now bare, with an n-tap at each end, because one tap left the far end of the
     16 um device more than 15 um from it (LU.3 in Magic's rules). The summing nodes carry 57.1 and
     54.7 fF, and `signoff run signoff/tia.toml` reads 108.63 dBOhm at tt, 107.40 at ss_cold and
     109.67 at ff_hot.
-44. Reset short between the outputs. Placed at the middle of the bank switch rows, the reset
+45. Reset short between the outputs. Placed at the middle of the bank switch rows, the reset
     switches that short the outputs raised the P half's summing node to output capacitance from
     3.9 to 5.3 fF, while the N half's stayed at 3.9 fF (`signoff extract signoff/tia.toml
     tia_core`). They now sit at the end of the bank drive rows, and both halves hold 3.9 fF
