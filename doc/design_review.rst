@@ -268,4 +268,4 @@ The following cases remain open. Each stands in ``signoff/pending``.
   ``loop_start`` run at tt locked with it, so the previous detector stands (Design failures,
   note 37).
 * Parasitic feedback of the drawn core. The extraction carries about 12 fF at code 0 against the
-  8 fF budget of R9 (Design failures, note 43).
+  8 fF budget of R9 (Design failures, notes 43 and 45).
