@@ -12,30 +12,39 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures measured so far, all on the schematic, from the clean-clone `.ci/run`
-(`signoff run signoff/antler.toml`) of 2026-12-22 over the corners tt, ss_cold and ff_hot, with four
-fixed-seed mismatch samples where the row asks for them. A worst figure names the corner where it
-falls.
+The table lists the figures of `signoff run signoff/antler.toml` run in the work tree on
+2026-12-23, with the TIA core simulated from its extracted layout and every other block from its
+schematic, over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the
+row asks for them. A worst figure names the corner and sample where it falls.
 
-| row | figure | where | bench | status |
+| row | worst figure | where | bench | status |
 |---|---|---|---|---|
-| loop_oscillates_typical | 9.984 MHz | tt | loop_start | met |
-| loop_oscillates | 9.984 MHz at tt, 10.046 at ff_hot, no mismatch | no clock at ss_cold | loop_start | open |
-| startup_lock_cycles | 75.5 cycles at tt, 91.5 at ff_hot, no mismatch; 75.5 to 91.5 in tt sample 4 and ff_hot samples 1 to 4 | tt samples 1 to 3 and every ss_cold run never lock | loop_start | open |
-| startup_amplitude | 0.627 Vppd at tt, 0.633 at ff_hot, no mismatch; 0.605 in tt sample 4 | ff_hot samples 1 to 3 end at 0.77 to 0.78 Vppd | loop_start | open |
-| supply_current | 0.519 mA, from the transient | tt, no mismatch | loop_start | met |
-| tia_transimpedance | 109.4 dBOhm | ss_cold | tia_ac | met |
-| tia_tuning_range | 11.8 dB | ss_cold | tia_ac | met |
-| tia_input_noise | 0.183 pA/rtHz | ss_cold | tia_noise | met |
-| tia_thd | -40.3 dBc at tt code 0, -23.0 at ss_cold code 15 | ss_cold | tia_thd | open |
-| tia_phase_margin | 73.2 deg, worst of 16 codes | ss_cold | tia_loop | met |
-| tia_cmfb_phase_margin | 58.9 deg at tt, 39.7 at ff_hot code 15 | ff_hot | tia_loop | open |
+| loop_oscillates_typical | 10.016 MHz | tt | loop_start | met |
+| loop_oscillates | 9.996 to 10.048 MHz | every corner, no mismatch | loop_start | met |
+| startup_lock_cycles | 75.5 cycles in all five tt runs; ss_cold nominal, ss_cold samples 3 and 4 and ff_hot sample 3 never lock | ss_cold | loop_start | open |
+| startup_amplitude | 0.385 Vppd, every other run 0.40 to 0.60 | ss_cold sample 1 | loop_start | open |
+| supply_current | 0.517 mA, from the transient | tt, no mismatch | loop_start | met |
+| tia_transimpedance | 107.54 dBOhm, extracted | ss_cold | tia_ac | met |
+| tia_tuning_range | 11.85 dB, extracted | ff_hot | tia_ac | met |
+| tia_input_noise | 0.175 pA/rtHz, extracted | ff_hot | tia_noise | met |
+| tia_thd | -48.3 dBc, extracted | ff_hot, code 0 | tia_thd | met |
+| tia_phase_margin | 78.4 deg, worst of 16 codes, extracted | ss_cold | tia_loop | met |
+| tia_cmfb_phase_margin | 60.0 deg, extracted | ff_hot | tia_loop | met |
 | vref_phase_margin | 65.2 deg | ff_hot | vref_loop | met |
 | bias_startup_time | 0.39 us | ss_cold, -40 C | bias_start | met |
 | bias_startup_current | 7.44 uA | ss_cold, -40 C | bias_start | met |
-| tia_code_step_cm (project) | 16.7 mV at tt, 33.4 at ff_hot | ff_hot | tia_codestep | open |
+| loop_gain_code0 (project) | 5.24 | ss_cold | loop_open | met |
+| loop_phase_code0, loop_phase_code15 (project) | -8.9 and -5.0 deg | ss_cold | loop_open | met |
+| tia_output_offset (project) | 48 mV; 3.3 to 7.5 mV in the five tt runs | ff_hot sample 2 | loop_start | open |
+| summing_node_level (project) | -56.8 mV; -23 to +7 mV at tt and ss_cold | ff_hot sample 4 | loop_start | open |
+| tia_servo_phase_margin (project) | 89.9 deg | ss_cold | tia_loop | met |
+| tia_code_step_cm (project) | 18.7 mV | ff_hot | tia_codestep | met |
 | detector window (project) | 0.448 to 0.668 Vppd, ratio 1.347 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | noise_method_calibration (project) | within 0.0002% | every corner | tia_noise | met |
+
+The offset and summing-node rows were judged at tt only in that run. The figures of the other
+corners above are read from the same run's `loop_start` logs, and the configuration now judges
+both rows at every corner. The corner crossings are recorded in `doc/sweeps.rst`.
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
