@@ -12,9 +12,9 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures of `signoff run signoff/antler.toml` run in the work tree on
-2026-12-23, with the TIA core simulated from its extracted layout and every other block from its
-schematic, over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the
+The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 (`signoff run` on
+`signoff/tia.toml`, SIGNOFF PASS, and on `signoff/antler.toml`, SIGNOFF OPEN), with the TIA core
+simulated from its extracted layout and every other block from its schematic, over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the
 row asks for them. A worst figure names the corner and sample where it falls.
 
 | row | worst figure | where | bench | status |
@@ -35,16 +35,15 @@ row asks for them. A worst figure names the corner and sample where it falls.
 | bias_startup_current | 7.44 uA | ss_cold, -40 C | bias_start | met |
 | loop_gain_code0 (project) | 5.24 | ss_cold | loop_open | met |
 | loop_phase_code0, loop_phase_code15 (project) | -8.9 and -5.0 deg | ss_cold | loop_open | met |
-| tia_output_offset (project) | 48 mV; 3.3 to 7.5 mV in the five tt runs | ff_hot sample 2 | loop_start | open |
-| summing_node_level (project) | -56.8 mV; -23 to +7 mV at tt and ss_cold | ff_hot sample 4 | loop_start | open |
+| tia_output_offset (project) | 47.6 mV, 5 of 12 runs over 10 mV; 3.3 to 7.5 mV in the five tt runs | ff_hot sample 2 | loop_start | open |
+| summing_node_level (project) | -56.8 mV, 1 of 12 runs outside; -23 to +7 mV at tt and ss_cold | ff_hot sample 4 | loop_start | open |
 | tia_servo_phase_margin (project) | 89.9 deg | ss_cold | tia_loop | met |
 | tia_code_step_cm (project) | 18.7 mV | ff_hot | tia_codestep | met |
 | detector window (project) | 0.448 to 0.668 Vppd, ratio 1.347 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | noise_method_calibration (project) | within 0.0002% | every corner | tia_noise | met |
 
-The offset and summing-node rows were judged at tt only in that run. The figures of the other
-corners above are read from the same run's `loop_start` logs, and the configuration now judges
-both rows at every corner. The corner crossings are recorded in `doc/sweeps.rst`.
+The corner crossings are recorded in `doc/sweeps.rst`. The clean-clone run took 18.8 minutes on
+8 cores (110 CPU minutes), and one `loop_start` run with the extracted TIA takes 6.9 CPU minutes.
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
