@@ -69,8 +69,9 @@ let cm_lead_offset_mv = 1e3*mean(lead*(cm - (v(outp) + v(outn))/2))/mean(lead)
 
 * Move on each step. The level before a step is averaged from 250 to 50 ns
 * ahead of it and the level after from 400 to 600 ns behind it, past the
-* switching and the recovery of the common-mode loop (about 100 ns). Both windows are far
-* shorter than the pseudo-resistors' time constant, microseconds or more.
+* switching and the recovery of the common-mode loop (about 100 ns). Both
+* windows are far shorter than the pseudo-resistors' time constant, several
+* microseconds.
 let move      = vector(31)*0
 let excursion = vector(31)*0
 let short     = 0

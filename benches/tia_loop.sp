@@ -147,6 +147,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let fb    = f[1,n-1]
   let at10m = abs(f/10e6 - 1) lt 1e-6
   foreach loop dm p n cm sv
+    * A loop gain of exactly zero reads -600 dB, a crossing that can only
+    * lower the margin, where db() of it would stop the run.
     let t_db  = db(mag(t_$loop) + 1e-30)
     let t_deg = 180/pi*cph(t_$loop)
     let a     = t_db[0,n-2]

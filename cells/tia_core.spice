@@ -41,7 +41,7 @@ xrb2  rb1   rb2   vss        sky130_fd_pr__res_high_po_0p35 l=20
 xrb3  rb2   rb3   vss        sky130_fd_pr__res_high_po_0p35 l=20
 xrb4  rb3   rb4   vss        sky130_fd_pr__res_high_po_0p35 l=20
 xrb5  rb4   vss   vss        sky130_fd_pr__res_high_po_0p35 l=20
-xcvcm vcm   vss              sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2 pF, quiet reference for the CMFB and the replica
+xcvcm vcm   vss              sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2 pF, quiet reference for the CMFB
 
 * ----------------------------------------------------------------------------
 * Input pair and tail
@@ -117,16 +117,17 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 100 to 300 MOhm. A lower value clears the offset that a code step leaves
 * sooner, and 100 MOhm keeps its pole with Cf under 40 kHz. The replica sits
 * on cms, the summing nodes' own level, because the CMFB leaves the outputs
-* up to 70 mV off vcm and each 35 mV there would triple the resistance. The pfet_01v8 threshold is near 1 V, so each device and
-* the replica sit in wells of their own to shed the body effect. At ss_cold
-* the gate may bottom out at vss, which only raises the resistance.
+* up to 70 mV off vcm and each 35 mV there would triple the resistance. The
+* pfet_01v8 threshold is near 1 V, so each device and the replica sit in
+* wells of their own to shed the body effect. At ss_cold the gate may bottom
+* out at vss, which only raises the resistance.
 * The gate node moves slowly on the replica's tens of nA, and any later move
 * couples into the summing nodes. So the reset holds it at vss with the
-* replica cut off from vcm, and on release it rises to its level from the
+* replica cut off from cms, and on release it rises to its level from the
 * conducting side within a few hundred ns.
-xmrb1 vgr   ib    vrb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two in series, tens of nA, a few mV off vcm
+xmrb1 vgr   ib    vrb   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ two in series, tens of nA drawn from cms
 xmrb2 vrb   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmrs  rs    rst   cms   cms  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the replica during reset
+xmrs  rs    rst   cms   cms  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the replica off during reset
 xmrr  vgr   vgr   rs    cms  sky130_fd_pr__pfet_01v8     w=64   l=0.5 ad=18.6 as=18.6 pd=129  ps=129    $ replica, weak inversion
 xmrh  vgr   rst   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the gate low during reset
 xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 600th of the replica's, l short enough for ss_cold
@@ -235,10 +236,10 @@ xn3p   inn   onb3  pln3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=
 * tia_switch    Break-before-make drive and return of one bank bit
 * ----------------------------------------------------------------------------
 * A plate goes to its summing node when the bit is set and to its own output
-* when it is clear. bitd is the bit through a slow stage. The summing-node switches (in
-* tia_core, sized per bit) close only while both are high and the return
-* switches only while both are low, so on either edge the plate leaves one
-* node before it meets the other.
+* when it is clear. bitd is the bit through a slow stage. The summing-node
+* switches (in tia_core, sized per bit) close only while both are high and
+* the return switches only while both are low, so on either edge the plate
+* leaves one node before it meets the other.
 .subckt tia_switch bit plp pln outp outn on onb vdd vss
 
 * delayed bit

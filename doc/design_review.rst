@@ -45,9 +45,9 @@ The first round found the following faults in the plan.
        it. Buffer skew on a 7 to 8 step adds glitch codes.
      - Off plates return to the common-mode reference. Break-before-make switches. All four bits
        change on one clock edge.
-     - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down; 2.8 to
-       8.7 mV over the corners); ``loop_start``. Idle units are now shorted to their own output
-       instead (section 5).
+     - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down; 13.1 to
+       18.7 mV over the corners on the extracted core, clean-clone CI of 2026-12-23);
+       ``loop_start``. Idle units are now shorted to their own output instead (section 5).
    * - R3
      - serious
      - The full-wave peak detector reads low by a PTAT deficit (about 50 mV at 27 C), so a
@@ -131,9 +131,10 @@ measured. Sections 5 and 6 say how the repairs were built and what is still open
        so the chain's loop gain is 0.15 and nothing grows.
      - Reference impedance at most a tenth of the parked plates' from 1 to 20 MHz. CMFB sense
        linear over the swing. Limiter AC-coupled with its own input common mode.
-     - ``tia_loop`` CMFB margin at every code and corner (56.5 degrees worst); ``loop_open``
-       loop gain at code 0 at least 4 at every corner (6.1 worst); ``loop_start`` at ss_cold
-       now oscillates and its lock is open (section 6)
+     - ``tia_loop`` CMFB margin at every code and corner (60.0 degrees worst); ``loop_open``
+       loop gain at code 0 at least 4 at every corner (5.24 worst); both extracted, clean-clone
+       CI of 2026-12-23. ``loop_start`` at ss_cold now oscillates and its lock is open
+       (section 6)
    * - R12
      - serious
      - At ff_hot the TIA output's DC differential offset grows from +25 to +114 mV after the
@@ -228,8 +229,9 @@ The third round recomputed the revised plan by hand.
        after power-up comes from charge sharing during the ramp.
      - The circuit sets the summing-node level before the calibrator arms.
      - A power-on reset ties each summing node to its servo node until about 1 us after the
-       bias starts; ``loop_start`` row ``summing_node_level`` (within 6.5 mV at tt with
-       mismatch)
+       bias starts; ``loop_start`` row ``summing_node_level``, -23 to +7 mV at tt and
+       ss_cold with mismatch, open at ff_hot (-56.8 mV in sample 4), extracted, clean-clone CI
+       of 2026-12-23
 
 5. Departures from the plan
 ---------------------------
@@ -258,14 +260,18 @@ The following cases remain open. Each stands in ``signoff/pending``.
 
 * Offset after a code step (R12, R19). The plate parasitic of a switched unit (about 3 fF) still
   carries the swing, so a step leaves up to 18 mV of differential offset at the worst phase
-  (tt, 0 to 1, a copy of ``tia_codestep`` with a sine drive). With the servo at 140 to 190 MOhm
-  at tt and ff_hot and about 1.2 GOhm at ss_cold, where the gate bias bottoms out, it decays
-  over 7 to 60 us. Retiming the code bits to the oscillation's zero crossings would remove it.
-* Lock at ss_cold. The code-0 amplitude there is about 0.48 Vppd, at the lower trip, so the
-  first step up falls below the window and the code hunts. The calibrator's reversal rule (R20)
-  is part of the calibrator revision.
+  (schematic, tt, 0 to 1, a copy of ``tia_codestep`` with a sine drive). With the servo at 126
+  to 226 MOhm over the corners (schematic operating point) it decays over several to tens of
+  us. The clean-clone CI of 2026-12-23 (extracted) read up to 47.6 mV in ff_hot sample 2.
+  Retiming the code bits to the oscillation's zero crossings would remove it.
+* Lock at ss_cold. In a schematic run with the nodes saved, before the drive was raised, the
+  code-0 amplitude was about 0.48 Vppd, at the lower trip, so the first step up fell below the
+  window and the code hunted. With the raised drive and the extracted core, ss_cold without
+  mismatch and its samples 3 and 4 still never lock; those runs have not been read with their
+  nodes saved. The calibrator's reversal rule (R20) is part of the calibrator revision.
 * Detector (R13, R18, R19's detector part). A rework met ``det_trip`` on its own, but no
   ``loop_start`` run at tt locked with it, so the previous detector stands (Design failures,
-  note 37).
+  note 37). Later commits of that rework add start-up keepers for the level-shift followers,
+  which its author reports as locking at tt in every sample. They are not merged.
 * Parasitic feedback of the drawn core. The extraction carries about 12 fF at code 0 against the
-  8 fF budget of R9 (Design failures, notes 43 and 45).
+  8 fF budget of R9 (extracted; Design failures, notes 43 and 45).

@@ -198,3 +198,12 @@ run of that copy, which is not kept.
     directly and 7.2 and 7.1 fF to the plates, 11.0 fF of parasitic feedback at code 0 against the
     8 fF that the design allows. The outputs carry 139 fF each, 23 fF more, and `signoff run
     signoff/tia.toml` reads 108.79 dBOhm at tt, 107.54 at ss_cold and 109.86 at ff_hot. Open.
+46. Loop-gain arithmetic. tia_loop at tt stopped once on "argument out of range for divide" at
+    code 1, where the Tian expression -1/(1 - 1/D) met D = 0 at one frequency, and then on db()
+    of an exact zero; the rerun at the same commit did not repeat it. The gain is now written as
+    -D/(D - 1), and a gain of exactly zero reads -600 dB, which can only add a crossing and lower
+    the margin.
+47. Rows judged at one corner. The project rows tia_output_offset and summing_node_level had
+    `samples = 4` and no `corners` key, and signoff judged them at tt only, so a work-tree run
+    passed them while ff_hot samples read up to 47.6 mV. Both rows now name all three corners,
+    and the clean-clone CI judges twelve runs each.

@@ -144,35 +144,27 @@ lappend rows {
     }}
 }
 
-# bank switch drive, nfets
-lappend rows {
-    {psub vss 0 {
-        {nmin bitb0 code0 vss} {nslow bitd0 bitb0 vss} {nlogic onb0 code0 an0} {nlogic an0 bitd0 vss}
-        {nlogic on0 onb0 vss} {nmin ro0 code0 vss} {nmin ro0 bitd0 vss} {nmin rob0 ro0 vss}
-        {nmin bitb1 code1 vss} {nslow bitd1 bitb1 vss} {nlogic onb1 code1 an1} {nlogic an1 bitd1 vss}
-        {nlogic on1 onb1 vss} {nmin ro1 code1 vss} {nmin ro1 bitd1 vss} {nmin rob1 ro1 vss} |
-        {nmin bitb2 code2 vss} {nslow bitd2 bitb2 vss} {nlogic onb2 code2 an2} {nlogic an2 bitd2 vss}
-        {nlogic on2 onb2 vss} {nmin ro2 code2 vss} {nmin ro2 bitd2 vss} {nmin rob2 ro2 vss}
-        {nmin bitb3 code3 vss} {nslow bitd3 bitb3 vss} {nlogic onb3 code3 an3} {nlogic an3 bitd3 vss}
-        {nlogic on3 onb3 vss} {nmin ro3 code3 vss} {nmin ro3 bitd3 vss} {nmin rob3 ro3 vss}
-        {porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nreturn outp rst outn}
-    }}
+# bank switch drive, eight devices a bit
+proc drive_nfets {bit} {
+    return [list [list nmin bitb$bit code$bit vss] [list nslow bitd$bit bitb$bit vss] \
+        [list nlogic onb$bit code$bit an$bit] [list nlogic an$bit bitd$bit vss] \
+        [list nlogic on$bit onb$bit vss] [list nmin ro$bit code$bit vss] \
+        [list nmin ro$bit bitd$bit vss] [list nmin rob$bit ro$bit vss]]
+}
+proc drive_pfets {bit} {
+    return [list [list pinv bitb$bit code$bit vdd] [list pslow bitd$bit bitb$bit vdd] \
+        [list pinv onb$bit code$bit vdd] [list pinv onb$bit bitd$bit vdd] \
+        [list pdrive on$bit onb$bit vdd] [list pdrive ro$bit code$bit op$bit] \
+        [list pdrive op$bit bitd$bit vdd] [list pinv rob$bit ro$bit vdd]]
 }
 
-# bank switch drive, pfets
-lappend rows {
-    {nwell vdd 0 {
-        {pinv bitb0 code0 vdd} {pslow bitd0 bitb0 vdd} {pinv onb0 code0 vdd} {pinv onb0 bitd0 vdd}
-        {pdrive on0 onb0 vdd} {pdrive ro0 code0 op0} {pdrive op0 bitd0 vdd} {pinv rob0 ro0 vdd}
-        {pinv bitb1 code1 vdd} {pslow bitd1 bitb1 vdd} {pinv onb1 code1 vdd} {pinv onb1 bitd1 vdd}
-        {pdrive on1 onb1 vdd} {pdrive ro1 code1 op1} {pdrive op1 bitd1 vdd} {pinv rob1 ro1 vdd} |
-        {pinv bitb2 code2 vdd} {pslow bitd2 bitb2 vdd} {pinv onb2 code2 vdd} {pinv onb2 bitd2 vdd}
-        {pdrive on2 onb2 vdd} {pdrive ro2 code2 op2} {pdrive op2 bitd2 vdd} {pinv rob2 ro2 vdd}
-        {pinv bitb3 code3 vdd} {pslow bitd3 bitb3 vdd} {pinv onb3 code3 vdd} {pinv onb3 bitd3 vdd}
-        {pdrive on3 onb3 vdd} {pdrive ro3 code3 op3} {pdrive op3 bitd3 vdd} {pinv rob3 ro3 vdd}
-        {pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {preturn outp rstb outn}
-    }}
-}
+lappend rows [list [list psub vss 0 [concat [drive_nfets 0] [drive_nfets 1] | \
+    [drive_nfets 2] [drive_nfets 3] \
+    {{porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nreturn outp rst outn}}]]]
+
+lappend rows [list [list nwell vdd 0 [concat [drive_pfets 0] [drive_pfets 1] | \
+    [drive_pfets 2] [drive_pfets 3] \
+    {{pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {preturn outp rstb outn}}]]]
 
 # pseudo-resistors and their replica
 lappend rows {
