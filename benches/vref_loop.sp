@@ -27,8 +27,8 @@ xpk   inp   inn   pk    rep   ibk  vdd 0 peakdet
 xvr   rep   thlo  thhi  idrv  vr   vs   ibr  vdd 0 vref_core
 xmd0  idrv  idrv  0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd1  idrv  idrv  0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ctlo  thlo  0     0.4p
-cthi  thhi  0     0.4p
+ctlo  thlo  0     4p
+cthi  thhi  0     4p
 
 * Tian probe, OTA input gate against the node that drives it
 vloop vr    vs    dc 0 ac 0

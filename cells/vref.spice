@@ -55,10 +55,12 @@ xm4   pg    od    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd
 xcc   pg    vr    sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 200 fF Miller, splits the pg and vr poles
 
 * vbe over r, matched to the limiter load
-xmr0  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.8 uA CTAT units
-xmr1  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr2  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr3  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The units are long so that the threshold unit copies them within 1%, and lvt
+* because a long pfet_01v8 would need pg below the OTA's range at 1.62 V.
+xmr0  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.8 uA CTAT units, long for matching
+xmr1  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr3  vr    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrr0  vr    vr1   vss   sky130_fd_pr__res_high_po_0p35 l=10.7   $ six limiter load units
 xrr1  vr1   vr2   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
 xrr2  vr2   vr3   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
@@ -67,10 +69,10 @@ xrr4  vr4   vr5   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
 xrr5  vr5   vss   vss   sky130_fd_pr__res_high_po_0p35 l=10.7
 
 * drive current, CTAT plus PTAT
-xmd0  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 11 uA CTAT
-xmd1  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd2  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmd3  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd0  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 11 uA CTAT
+xmd1  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd2  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmd3  idrv  pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xme0  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 8 uA PTAT, flat sum
 xme1  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 xme2  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -81,21 +83,26 @@ xme6  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd
 xme7  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * thresholds above rep
-* The string current is sunk again at rep, so the replica follower carries none
-* of it. thhi-thlo is mostly CTAT and thlo-rep mostly PTAT, the mix that holds
-* both trip amplitudes while the detector deficit drifts with temperature.
-xms0  thhi  pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ CTAT part of thhi-thlo
-xmu0  thhi  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT part of thhi-thlo
-xmu1  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ PTAT through rb only
-xmu2  thlo  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xms1  sc    pg    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc0  sc    sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58  $ returns the CTAT unit
-xmc1  rep   sc    vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xmk0  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58  $ returns the PTAT units
-xmk1  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xmk2  rep   ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xra   thhi  thlo  vss   sky130_fd_pr__res_high_po_0p35 l=6.5                                   $ 7.4 kOhm
-xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=8.7                                   $ 9.6 kOhm
+* One chain unit feeds an nfet diode, and both the source into thhi and the
+* return at rep are copied from it, so rep takes only the copies' mismatch.
+* The PTAT part enters at the tap and leaves at thlo, so it sets thhi only.
+* thlo-rep is then a fixed share of Vbe and thhi-thlo adds a PTAT part,
+* which tracks the detector's deficit and gain over temperature.
+xmc   cd    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one chain unit, Vbe/R
+xnc0  cd    cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long, 0.25% match at 2.8 uA
+xnc1  rep   cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ return at rep
+xnc2  cx    cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58
+xpc0  cx    cx    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long, low output conductance
+xpc1  thhi  cx    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnp   px    ib    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 1 uA PTAT
+xpp0  px    px    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=16  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ strong inversion mirror
+xpp1  ta    px    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=16  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpp2  py    px    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=16  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnp0  py    py    vss   vss sky130_fd_pr__nfet_01v8 w=3 l=16  ad=0.87 as=0.87 pd=6.58  ps=6.58
+xnp1  thlo  py    vss   vss sky130_fd_pr__nfet_01v8 w=3 l=16  ad=0.87 as=0.87 pd=6.58  ps=6.58
+xra1  thhi  ta    vss   sky130_fd_pr__res_high_po_0p35 l=2.54                                   $ CTAT only
+xra2  ta    thlo  vss   sky130_fd_pr__res_high_po_0p35 l=5.32                                   $ CTAT and PTAT
+xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=17.63                                  $ CTAT only
 
 * ----------------------------------------------------------------------------
 * wire loads (estimated, drop when drawn)
