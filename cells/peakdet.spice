@@ -84,18 +84,39 @@ xsr14 hr    nd    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=20    ad=0.29 as=0.29 
 xsr15 hr    nd    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=20    ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchr  hr    vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                            $ 450 fF, quiet replica level
 
-* level shift and mean of the two half-wave peaks
+* level shift
 * The pfet followers lift both paths by the same Vgs, so the comparators get
 * nfet inputs, and they keep the averaging current and the threshold return
 * off the hold capacitors and the replica.
-xlp   vss   hp    sp    sp  sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 $ 1600 um2, own n-well
-xln   vss   hn    sn    sn  sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
-xlr0  vss   hr    rep   rep sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
-xlr1  vss   hr    rep   rep sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+xlp   dp    hp    sp    sp  sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 $ 1600 um2, own n-well
+xln   dn    hn    sn    sn  sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+xlr0  dr    hr    rep   rep sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+xlr1  dr    hr    rep   rep sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
 xup0  sp    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=10  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA each
 xup1  sn    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=10  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xup2  rep   pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=10  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xup3  rep   pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=10  ad=2.32 as=2.32 pd=16.58 ps=16.58
+* start-up keepers
+* A level-shift follower that starts with its source below its gate stays off,
+* because its gate and n-well capacitance lifts the hold node with the source
+* faster than the 0.25 uA sink can pull it down. Each follower's drain current
+* is therefore compared with 1 uA, and a follower carrying less pulls its gate
+* node down until it conducts. In normal operation the keepers are off.
+xdp   dp    dp    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ drain sense, lvt for the shift's headroom
+xdn   dn    dn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdr0  dr    dr    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdr1  dr    dr    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkp0  kp    dp    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 uA against 1 uA
+xkn0  kn    dn    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkr0  kr    dr    vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xkp1  kp    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=10  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1 uA reference
+xkn1  kn    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=10  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xkr1  kr    pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=10  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xkp2  hp    kp    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58  $ pull-down, off in operation
+xkn2  hn    kn    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+xkr2  hr    kr    vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1   ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* mean of the two shifted peaks
 xrp   sp    pk    vss   sky130_fd_pr__res_high_po_0p35 l=26                                   $ 28 kOhm
 xrn   sn    pk    vss   sky130_fd_pr__res_high_po_0p35 l=26
 

@@ -100,3 +100,12 @@ from a copy of a bench come from a run of that copy, which is not kept.
     because the comparator integrates a small overdrive on its first-stage output and the
     detector lags. det_trip now ramps up and down at 0.03 Vppd/us and takes each trip as the
     mean of its two crossings, within 0.5% of the static trip (det_trip, tt).
+30. Level-shift latch at start-up. In loop_start at tt the TIA outputs stepped to 1.06 V at
+    0.98 us, before the detector's bias was up, so the hold nodes sat above the level-shift
+    followers' sources and the followers were off. Their 1600 um2 gates then carried the hold
+    nodes and the replica up with the 4 uA pull-ups, pk-rep reached 1.1 V, and above stayed set
+    for more than 4 us, so the calibrator stepped the code at once (loop_start, tt, no samples,
+    with the detector nodes saved: no lock within 18 us). Each follower's drain current is now
+    compared with 1 uA, and a follower that carries less pulls its own gate node down. In a
+    scratch start-up deck with the same common-mode step, pk-rep settles within 3 us at tt and
+    ff_hot and within 4 us at ss_cold.
