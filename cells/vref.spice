@@ -83,13 +83,16 @@ xme6  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd
 xme7  idrv  pb    vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * thresholds above rep
-* One chain unit feeds an nfet diode, and both the source into thhi and the
-* return at rep are copied from it, so rep takes only the copies' mismatch.
+* Two chain units feed a two-unit nfet diode, and both the source into thhi
+* and the return at rep are one-unit copies of it, so rep takes only the
+* copies' mismatch.
 * The PTAT part enters at the tap and leaves at thlo, so it sets thhi only.
 * thlo-rep is then a fixed share of Vbe and thhi-thlo adds a PTAT part,
 * which tracks the detector's deficit and gain over temperature.
-xmc   cd    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one chain unit, Vbe/R
+xmc0  cd    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two chain units, halved below
+xmc1  cd    pg    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnc0  cd    cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ long, 0.25% match at 2.8 uA
+xnc3  cd    cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xnc1  rep   cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ return at rep
 xnc2  cx    cd    vss   vss sky130_fd_pr__nfet_01v8 w=4 l=20  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xpc0  cx    cx    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long, low output conductance
@@ -102,7 +105,10 @@ xnp0  py    py    vss   vss sky130_fd_pr__nfet_01v8 w=3 l=16  ad=0.87 as=0.87 pd
 xnp1  thlo  py    vss   vss sky130_fd_pr__nfet_01v8 w=3 l=16  ad=0.87 as=0.87 pd=6.58  ps=6.58
 xra1  thhi  ta    vss   sky130_fd_pr__res_high_po_0p35 l=2.54                                   $ CTAT only
 xra2  ta    thlo  vss   sky130_fd_pr__res_high_po_0p35 l=5.32                                   $ CTAT and PTAT
-xrb   thlo  rep   vss   sky130_fd_pr__res_high_po_0p35 l=17.63                                  $ CTAT only
+xrb0  thlo  rb0   vss   sky130_fd_pr__res_high_po_0p35 l=17.63                                  $ CTAT only, two by two for area
+xrb1  rb0   rep   vss   sky130_fd_pr__res_high_po_0p35 l=17.63
+xrb2  thlo  rb1   vss   sky130_fd_pr__res_high_po_0p35 l=17.63
+xrb3  rb1   rep   vss   sky130_fd_pr__res_high_po_0p35 l=17.63
 
 * ----------------------------------------------------------------------------
 * wire loads (estimated, drop when drawn)
