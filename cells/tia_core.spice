@@ -130,8 +130,8 @@ xmrb2 vrb   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=17  ad=0.12 as
 xmrs  rs    rst   cms   cms  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the replica off during reset
 xmrr  vgr   vgr   rs    cms  sky130_fd_pr__pfet_01v8     w=64   l=0.5 ad=18.6 as=18.6 pd=129  ps=129    $ replica, weak inversion
 xmrh  vgr   rst   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds the gate low during reset
-xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 600th of the replica's, l short enough for ss_cold
-xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=4   ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmrp  inp   vgr   srp   inp  sky130_fd_pr__pfet_01v8     w=0.84 l=1   ad=0.24 as=0.24 pd=2.26 ps=2.26   $ W/L a 150th of the replica's: tens of MOhm, so a step's offset clears in a few us
+xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=1   ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Power-on reset of the summing nodes

@@ -38,7 +38,7 @@ set units {
     pbank2      pfet_01v8_lvt                  4       0.35
     gatereplica pfet_01v8                      8       0.5
     preset      pfet_01v8_lvt                  1       0.35
-    pseudo      pfet_01v8                      0.84    4
+    pseudo      pfet_01v8                      0.84    1
     rsense      res_high_po_0p35               0.35    125
     rservo      res_high_po_0p35               0.35    125
     rdiv        res_high_po_0p35               0.35    20
