@@ -4,7 +4,10 @@ Design failures
 Notes 12 to 22 quote schematic figures from `signoff sim` runs of the bench they name, at the
 corner they name, on 2026-12-22, and from the clean-clone `.ci/run` of that day. Notes 23 to 26
 quote runs without mismatch made on 2026-12-23. Notes 38 to 45 quote runs on the drawn TIA core
-made on 2026-12-23, each named in its note. Figures marked as from a copy of a bench come from a
+made on 2026-12-23, each named in its note. Notes 48 to 55 come from the detector rework's
+own runs on 2026-12-23, on the schematic TIA. Notes 56 to 58 quote `signoff sim
+signoff/antler.toml loop_start` (and the benches named) with the drawn TIA core, three corners and
+four mismatch samples each, on 2026-12-23. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
@@ -207,3 +210,68 @@ run of that copy, which is not kept.
     `samples = 4` and no `corners` key, and signoff judged them at tt only, so a work-tree run
     passed them while ff_hot samples read up to 47.6 mV. Both rows now name all three corners,
     and the clean-clone CI judges twelve runs each.
+48. Detector gate load on the TIA. The full-wave followers (two 40 um2 gates at 1 uA into one hold
+    capacitor) drew 38.6 nA of third harmonic from an ideal 0.7 Vppd drive at tt, which set
+    tia_thd at tt, code 0, to -40.3 dBc. A scratch deck of the detector alone showed the
+    harmonic grows with the gate area and roughly with the square of the droop each follower
+    replaces per period. The followers are now 10 um2 at 0.25 uA with about 6 mV droop between
+    peaks: 8.7 nA at tt, 7.4 nA at ss_cold and 10.2 nA at ff_hot, against 38.6, 87.4 and 23.0
+    nA before, and tia_thd at tt, code 0 reads -50.4 dBc.
+49. Level shift headroom. A pfet_01v8 follower needs about 1.0 V of Vgs at 2 uA, so the level
+    shift put pk near 1.51 V at ss_cold and 1.62 V, its current source left saturation and the
+    detector gain fell to 0.16 mV per mVpp (scratch deck, ss_cold). The level shift is now
+    pfet_01v8_lvt in its own n-well, which leaves pk near 1.0 V at every corner.
+50. Sink model bin. nfet_01v8 at w=0.42 and l=20 stopped the ss run with a negative Pclm in its
+    model bin (scratch deck, ss_cold). The sinks are now w=1 and l=20.
+51. Return of the threshold current. The first matched return at rep missed the source by 67 nA at
+    tt and 121 nA at -40 C, from the output conductance of w=8, l=12 copies at different drain
+    voltages (scratch deck, tt). Long nfet copies and lvt pfet copies bring it to -26 to +31 nA
+    over the det_trip corners (det_trip, tt, ss_cold, ff_hot, no samples).
+52. Half-wave hold settling. Two half-wave holds of 4 pF at 0.25 uA drooped 6 mV a period, but a
+    log-law detector settles with a time constant of n UT over the droop rate, 0.56 us here, and
+    the detector lagged the bench ramp by about 3 mV. Faster droop on each node alone raised the
+    third-harmonic load (21 nA at 16 mV a period). A 4 pF capacitor between the two hold nodes
+    now shares every recharge, so the detector settles a 0.12 Vppd step to within 3% in 800 ns
+    with about 6 mV droop between peaks (scratch step deck, tt).
+53. Averaging lag at pk. The comparators' 400 um2 gates load pk with 1.4 to 3.9 pF (the larger
+    value with the pair in triode), so 50 kOhm averaging resistors behind 2 uA followers left 16%
+    of a step after 800 ns (scratch step deck, tt). The resistors are now 28 kOhm behind 4 uA
+    followers.
+54. Trip read on a ramp. On a single 0.02 Vppd/us ramp det_trip read both trips about 3% high,
+    because the comparator integrates a small overdrive on its first-stage output and the
+    detector lags. det_trip now ramps up and down at 0.03 Vppd/us and takes each trip as the
+    mean of its two crossings, within 0.5% of the static trip (det_trip, tt).
+55. Level-shift latch at start-up. In loop_start at tt the TIA outputs stepped to 1.06 V at
+    0.98 us, before the detector's bias was up, so the hold nodes sat above the level-shift
+    followers' sources and the followers were off. Their 1600 um2 gates then carried the hold
+    nodes and the replica up with the 4 uA pull-ups, pk-rep reached 1.1 V, and above stayed set
+    for more than 4 us, so the calibrator stepped the code at once (loop_start, tt, no samples,
+    with the detector nodes saved: no lock within 18 us). Each follower's drain current is now
+    compared with 1 uA, and a follower that carries less pulls its own gate node down. In a
+    scratch start-up deck with the same common-mode step, pk-rep settles within 3 us at tt and
+    ff_hot and within 4 us at ss_cold.
+56. Detector rework in the loop, again. With the start-up keepers of note 55 the rework no longer
+    latches: loop_start at tt locks in all five runs (83.5 to 99.5 cycles) and at ff_hot in all
+    five (75.5 to 77.5 cycles), and det_trip meets its rows with four mismatch samples. Note 37's
+    failure was the level-shift latch of note 55, met in the loop before the keepers were added.
+    At ss_cold no run locked: the loop settled at 0.39 to 0.43 Vppd at code 0, under the lower
+    trip of about 0.46 Vppd, so below never cleared and the calibrator never armed (note 57).
+57. Amplitude at code 0 against the window. The drawn TIA's transimpedance is lower than the
+    schematic's, and at ss_cold the loop at code 0 and Rm = 300 kOhm ran at 0.39 to 0.43 Vppd,
+    against 0.52 at tt and 0.60 at ff_hot. Code 0 is the largest gain, so that amplitude must
+    reach the lower trip at every corner, while code 15 (3.9 times less Zf) at Rm = 100 kOhm
+    must stay under the upper trip: the code-0 amplitude at 300 kOhm must lie between about 0.46
+    and 0.83 Vppd. The stage-2 loads are now l = 14 (0.64 to 0.72 Vppd of drive in
+    limiter_drive, against 0.56 before), and the runs at code 0 read 0.48 to 0.63 Vppd.
+58. Offset after a code step, and the summing-node level at ff_hot. Note 36's pseudo-resistors
+    of 126 to 226 MOhm against 50 to 90 fF of feedback gave the output's DC an estimated time constant of 6
+    to 20 us. A code step at another phase than the output's zero crossing leaves an offset: by
+    charge conservation on the summing node, a unit switched out takes its share of the
+    instantaneous swing with it (up to Cu/(Cf - Cu) of the peak), and a unit switched in brings
+    its plate's parasitic charge. At ff_hot the summing nodes also sat 41 to 58 mV under the
+    output common mode at code 0, with no step at all, which fits the junction leakage of the
+    summing node times the pseudo-resistance. With l = 1 in place of 4 (W/L four times larger)
+    both shrank about fourfold: after the code steps that the larger drive now brings at ff_hot,
+    the offset reads at most 7.6 mV over the twelve runs of ss_cold and ff_hot and 5.3 mV at
+    tt, and the summing-node level -15 to -1 mV. The servo's margin is 77.9 degrees or more
+    (tia_loop), and the TIA noise reads 0.172 pA/rtHz worst (tia_noise).
