@@ -53,12 +53,11 @@ xmt   tail  ib    vss   vss  sky130_fd_pr__nfet_01v8 w=48  l=1    ad=13.9 as=13.
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
-* Each folding source is a fixed 80 uA and a 20 uA part that the CMFB trims.
-* The CMFB then moves a fifth of the current with a fifth of the gate, so its
-* diode pole sits far above the common-mode crossover.
-xm3   fn    pbf   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30.8 l=0.5 ad=5.1  as=5.1  pd=35.8 ps=35.8   $ 80 uA, eight times the fixed diode
+* Each folding source is a fixed 70 uA and a 30 uA part that the CMFB trims,
+* so the CMFB diode pole sits far above the common-mode crossover.
+xm3   fn    pbf   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30.8 l=0.5 ad=5.1  as=5.1  pd=35.8 ps=35.8   $ 70 uA, seven times the fixed diode
 xm4   fp    pbf   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=30.8 l=0.5 ad=5.1  as=5.1  pd=35.8 ps=35.8
-xm3c  fn    cmg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.5  ad=1.28 as=1.28 pd=9.58 ps=9.58   $ 20 uA, twice the CMFB diode
+xm3c  fn    cmg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.5  ad=1.28 as=1.28 pd=9.58 ps=9.58   $ 30 uA, three times the CMFB diode
 xm4c  fp    cmg   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=13.2 l=0.5  ad=1.28 as=1.28 pd=9.58 ps=9.58
 xm5   outp  vbp   fn    vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ pfet cascode
 xm6   outn  vbp   fp    vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -71,10 +70,10 @@ xm10  sp    ib    vss   vss  sky130_fd_pr__nfet_01v8 w=16  l=1    ad=4.64 as=4.6
 * Common-mode feedback
 * ----------------------------------------------------------------------------
 * The output common mode is averaged by equal resistors, each bridged by a
-* capacitor above 300 kHz, so the pair sees no differential swing and cannot
+* capacitor above about 20 kHz, so the pair sees no differential swing and cannot
 * rectify it. The pair half on vcm feeds the diode that sets the folding
 * sources, so a rising output common mode cuts their current.
-xrcp1 outp  cr1   vss        sky130_fd_pr__res_high_po_0p35 l=125  $ 0.5 MOhm a side, light load at 10 MHz
+xrcp1 outp  cr1   vss        sky130_fd_pr__res_high_po_0p35 l=125  $ 250 kOhm a side, light load at 10 MHz
 xrcp2 cr1   cms   vss        sky130_fd_pr__res_high_po_0p35 l=125
 xrcn1 outn  cr2   vss        sky130_fd_pr__res_high_po_0p35 l=125
 xrcn2 cr2   cms   vss        sky130_fd_pr__res_high_po_0p35 l=125
@@ -83,8 +82,10 @@ xccn  cms   outn             sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xmc1  cmd   cms   cta   vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6   $ weak inversion, tail stays saturated at ss_cold
 xmc2  cmc   vcm   cta   vss  sky130_fd_pr__nfet_01v8_lvt w=8   l=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmc5  cta   ib    vss   vss  sky130_fd_pr__nfet_01v8     w=8   l=1    ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 20 uA tail
-xmc7  cmc   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5  ad=0.64 as=0.64 pd=5.18 ps=5.18   $ trimmed sources run twice its current
-xmc8  cmd   cmd   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5  ad=0.64 as=0.64 pd=5.18 ps=5.18
+xmc7  xc7   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5  ad=0.64 as=0.64 pd=5.18 ps=5.18   $ trimmed sources run three times its current
+xmc8  xc8   cmd   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5  ad=0.64 as=0.64 pd=5.18 ps=5.18
+xmc7c cmc   vbp   xc7   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascoded like the fixed diode, so the 3:1 holds at ss_cold
+xmc8c cmd   vbp   xc8   vdd  sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Output DC servo
@@ -114,8 +115,8 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Pseudo-resistors
 * ----------------------------------------------------------------------------
 * One subthreshold pfet a side, its gate held one replica Vsg below cms, sets
-* 100 to 300 MOhm. A lower value clears the offset that a code step leaves
-* sooner, and 100 MOhm keeps its pole with Cf under 40 kHz. The replica sits
+* 25 to 80 MOhm over the corners. That clears the offset a code step leaves
+* within a few us, and its pole with Cf stays under 150 kHz. The replica sits
 * on cms, the summing nodes' own level, because the CMFB leaves the outputs
 * up to 70 mV off vcm and each 35 mV there would triple the resistance. The
 * pfet_01v8 threshold is near 1 V, so each device and the replica sit in
@@ -138,12 +139,12 @@ xmrn  inn   vgr   srn   inn  sky130_fd_pr__pfet_01v8     w=0.84 l=1   ad=0.24 as
 * ----------------------------------------------------------------------------
 * A pseudo-resistor moves the summing nodes by only a few mV/us, so the ramp's
 * coupling would set their level. Until a small current has charged cpor past
-* the inverter threshold, about 1 us after the bias starts and after vcm has
-* settled, each summing node is tied to its servo node and the outputs to
-* each other. Without the output short the loop starts during reset, and the
-* swing rectified in the summing-node switches leaves a differential offset
-* that the servo then takes tens of us to remove.
-xmpc  pc    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 0.5 uA
+* the inverter threshold, 0.8 to 2.3 us after the bias starts and after vcm
+* has settled, each summing node and servo node is tied to its output and the
+* outputs to each other. Without a stiff output short the loop starts during
+* reset, and the swing rectified in the summing-node switches leaves a
+* differential offset at release.
+xmpc  pc    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 0.13 to 0.33 uA
 xcpor pc    vss              sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF
 xmr1n rst   pc    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, little crowbar on the slow edge
 xmr1p rst   pc    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -153,8 +154,12 @@ xmsp1 inp   rst   srp   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 a
 xmsp2 inp   rstb  srp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn1 inn   rst   srn   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsn2 inn   rstb  srn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmso1 outp  rst   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the loop still until release
-xmso2 outp  rstb  outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmso1 outp  rst   outn  vss  sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ a few kOhm, so the loop cannot start during reset at ss_cold
+xmso2 outp  rstb  outn  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmvp1 outp  rst   svp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ servo nodes start at the output level
+xmvp2 outp  rstb  svp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmvn1 outn  rst   svn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmvn2 outn  rstb  svn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Fixed feedback, 4 x 10 fF a side

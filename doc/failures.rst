@@ -115,7 +115,8 @@ run of that copy, which is not kept.
     ss_cold and 7.4 kOhm at tt with the summing nodes near 0.85 V, because the pfet_01v8
     threshold is near 1.1 V cold, and tia_ac read 10.77 dB of tuning at ss_cold. The summing-node
     switches are now lvt, w = 4 for the two large bits and w = 2 for the others (about 5 kOhm for
-    the largest at ss_cold). tia_ac gives 12.7 dB at every corner.
+    the largest at ss_cold). tia_ac gives 12.7 dB at every corner. The two small bits later went
+    to w = 1 to cut their plates' parasitic.
 31. Floating node inside a pseudo-resistor. Two pseudo-resistor pfets in series had their well on
     the node between them. Its only DC path was the two devices, and when the gate bias settled
     0.55 V downwards after reset that node went to -1.2 V. The drain junctions then conducted and

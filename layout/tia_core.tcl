@@ -109,12 +109,12 @@ lappend rows {
 # folding sources and CMFB diodes
 lappend rows {
     {nwell vdd 0 {
-        {fold vdd vdd vdd} {fold cmc cmc vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold fn cmg vdd}
+        {fold vdd vdd vdd} {fold xc7 cmc vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold fn cmg vdd}
         {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
         {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd} |
         {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd} {fold fn pbf vdd}
         {fold fp pbf vdd} {fold fn pbf vdd} {fold fp pbf vdd}
-        {fold fp cmg vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold cmd cmd vdd} {fold xf pbf vdd}
+        {fold fp cmg vdd} {fold fn cmg vdd} {fold fp cmg vdd} {fold xc8 cmd vdd} {fold xf pbf vdd}
         {fold vdd vdd vdd}
     }}
 }
@@ -123,6 +123,7 @@ lappend rows {
 lappend rows {
     {nwell vdd 0 {
         {pref pb pb vdd} {pref vbn pb vdd} {preplica vbp vbp pbs} {pbcasc pbf vbp xf}
+        {pbcasc cmc vbp xc7} {pbcasc cmd vbp xc8}
         {pcasc outp vbp fn} {pcasc outn vbp fp} |
         {pcasc outp vbp fn} {pcasc outn vbp fp}
     }}
@@ -160,11 +161,13 @@ proc drive_pfets {bit} {
 
 lappend rows [list [list psub vss 0 [concat [drive_nfets 0] [drive_nfets 1] | \
     [drive_nfets 2] [drive_nfets 3] \
-    {{porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nreturn outp rst outn}}]]]
+    {{porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nbank2 outp rst outn} {nbank2 outp rst outn}
+    {nreturn outp rst svp} {nreturn outn rst svn}}]]]
 
 lappend rows [list [list nwell vdd 0 [concat [drive_pfets 0] [drive_pfets 1] | \
     [drive_pfets 2] [drive_pfets 3] \
-    {{pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {preturn outp rstb outn}}]]]
+    {{pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {pbank2 outp rstb outn} {pbank2 outp rstb outn}
+    {preturn outp rstb svp} {preturn outn rstb svn}}]]]
 
 # pseudo-resistors and their replica
 lappend rows {
