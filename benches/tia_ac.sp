@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* tia_ac.sp    TIA transimpedance at codes 0 and 15
+* tia_ac.sp    TIA transimpedance against code
 * ----------------------------------------------------------------------------
 .include ../cells/tia_core.spice
 .include ../cells/tia.spice
@@ -48,5 +48,29 @@ let zdb15 = db(vd15)
 meas ac zt_code15_dbohm find zdb15 at=10meg
 let tuning_db = $zt0 - zt_code15_dbohm
 echo "tuning_db = $&tuning_db"
+
+* steps between adjacent codes
+* The calibrator hunts if one step moves the amplitude by more than the
+* window's ratio, and each bit's plate wiring adds its own parasitic.
+set prev = $zt0
+set step_max = -100
+set step_min = 100
+foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $c
+  reset
+  save outp outn
+  ac lin 1 10meg 10meg
+  let ztk = db(v(outp) - v(outn))
+  let step = $prev - ztk
+  if step > $step_max
+    set step_max = "$&step"
+  end
+  if step < $step_min
+    set step_min = "$&step"
+  end
+  set prev = "$&ztk"
+end
+echo "step_max_db = $step_max"
+echo "step_min_db = $step_min"
 .endc
 .end

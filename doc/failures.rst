@@ -7,7 +7,9 @@ quote runs without mismatch made on 2026-12-23. Notes 38 to 45 quote runs on the
 made on 2026-12-23, each named in its note. Notes 48 to 55 come from the detector rework's
 own runs on 2026-12-23, on the schematic TIA. Notes 56 to 58 quote `signoff sim
 signoff/antler.toml loop_start` (and the benches named) with the drawn TIA core, three corners and
-four mismatch samples each, on 2026-12-23. Figures marked as from a copy of a bench come from a
+four mismatch samples each, on 2026-12-23. Notes 59 to 61 quote a review pass's own single-thread
+schematic decks and then `signoff run signoff/antler.toml` in the work tree on 2026-12-23 (drawn
+TIA core). Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
@@ -276,3 +278,21 @@ run of that copy, which is not kept.
     the offset reads at most 7.6 mV over the twelve runs of ss_cold and ff_hot and 5.3 mV at
     tt, and the summing-node level -15 to -1 mV. The servo's margin is 77.9 degrees or more
     (tia_loop), and the TIA noise reads 0.172 pA/rtHz worst (tia_noise).
+59. Trim of the folding sources at ss_cold. The CMFB diodes sat at 0.81 V of Vsd against 0.25 V
+    on the trimmed sources, so the 3:1 mirror gave 2.1:1 at ss_cold. The fixed part then
+    supplied 48.8 of the 76.4 uA the branch needs, the CMFB pair ran at 84% on one side, and the
+    output common mode sat 70 mV under vcm. In 4 of 24 ss mismatch seeds at -40 C and 1.62 V the
+    pair ran at 96 to 98% and the input pair's tail left saturation (review pass, operating
+    points). Each CMFB diode now has a cascode like the fixed diode's, and the output common mode
+    after lock reads 6 to 62 mV above vcm at ss_cold over five runs (loop_start).
+60. Output short during reset. The reset's output short was two minimum transmission gates of 84
+    kOhm at ss_cold, so the loop kept a gain of 7.2 with the reset held and reached 0.41 Vppd
+    before release, which left 7.2 mV of output offset 3 us later (review pass, closed-loop deck
+    at ss_cold, code 0). The short is now w = 8, which holds the loop to 0.3 mVpp in the same
+    deck. Each output then carries 165 to 167 fF of extracted capacitance, against 139 fF
+    before (`signoff extract signoff/tia.toml tia_core`).
+61. Servo nodes at release. The servo nodes lag the outputs by their 0.4 us low-pass, so at
+    ff_hot the summing nodes left the reset 86 mV under the output common mode (review pass, 1 us
+    ramp). The reset now also ties each servo node to its output. After lock the summing-node
+    level reads -1.6 to +1.1 mV over the fifteen runs, and the output offset 4.0 mV at most
+    (loop_start).
