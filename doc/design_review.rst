@@ -303,6 +303,12 @@ The following cases remain open.
 * Parasitic feedback of the drawn core. The extraction carries 10.7 fF a half at code 0 against
   the 8 fF budget of R9 (Design failures, notes 41 to 45). The rows it protects are met, with
   107.73 dBOhm at ss_cold against 106. It stands in ``signoff/pending``.
+* Code steps of the drawn bank. Each plate carries wiring coupling to its output and to the next
+  bit's plate, which joins the feedback when the plate is switched in. The extracted transimpedance
+  falls 2.9 dB from code 0 to 1 and rises on two steps, against 1.8 dB and a fall at every step on
+  the schematic. A step larger than the window's ratio makes the calibrator hunt, which was seen
+  at one crossing and in the first runs of the 100-sample loop_start (Design failures, note 62).
+  The rows ``tia_code_step_max`` and ``tia_code_monotonic`` stand in ``signoff/pending``.
 * Slow supply ramps. The reset is timed from the bias start, so on ramps much slower than 1 us it
   releases before the supply is up, and the summing nodes then follow the output level through
   the pseudo-resistors (a few us) rather than from the reset. No row of the specification is

@@ -9,7 +9,8 @@ own runs on 2026-12-23, on the schematic TIA. Notes 56 to 58 quote `signoff sim
 signoff/antler.toml loop_start` (and the benches named) with the drawn TIA core, three corners and
 four mismatch samples each, on 2026-12-23. Notes 59 to 61 quote a review pass's own single-thread
 schematic decks and then `signoff run signoff/antler.toml` in the work tree on 2026-12-23 (drawn
-TIA core). Figures marked as from a copy of a bench come from a
+TIA core). Note 62 quotes `signoff sim` runs of tia_ac and loop_start on 2026-12-23, each named
+in the note. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
@@ -296,3 +297,19 @@ run of that copy, which is not kept.
     ramp). The reset now also ties each servo node to its output. After lock the summing-node
     level reads -1.6 to +1.1 mV over the fifteen runs, and the output offset 4.0 mV at most
     (loop_start).
+62. Code steps of the drawn bank. At ff_hot_low_vdd (a crossing) loop_start stepped from code 0
+    to 1, fell below the window, stepped back and locked only at 139.5 cycles (scratch copy of
+    the run with the code and flags saved). The fundamental fell from 0.664 to 0.472 Vppd on
+    that step while the drive held at 0.686 Vppd, a ratio of 1.41 against the window's 1.40
+    there. tia_ac swept over every code on the extracted core reads 2.96 dB from code 0 to 1
+    and rises from code 5 to 6 and from 11 to 12, while the schematic steps by 1.77 dB at most
+    and falls at every code. In the extraction each plate carries 4.5 to 12 fF to its output
+    and 4.7 to 10 fF to the plate of the next bit. A plate that is switched in adds its
+    coupling to the output and to every idle plate to the feedback, so bit 0 weighs about two
+    units. The first 32 runs of a 100-sample loop_start at tt, stopped when this was found,
+    held three that locked late or not at all (samples 7, 8 and 25). tia_ac now prints the
+    largest and smallest step between adjacent codes, judged against 2 dB and 0.1 dB. Two
+    layout trials did not meet them. Spacing the plate tracks by a free track cut the P half's
+    coupling between bits 0 and 1 from 5.6 to 3.0 fF but raised the code-0 feedback to 12.2 fF,
+    and grouping each bit's summing and return switches side by side (branch bank) moved the
+    largest step at tt from 2.92 to 2.68 dB. Open.
