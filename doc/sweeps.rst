@@ -41,10 +41,13 @@ and corner under ``build/crossings/``.
      - 27 C
      - low
 
-The table below gives the figures of the run of 2026-12-23, made with
-``make crossings CROSSING_BENCHES="bias_start tia_ac tia_loop loop_open"`` on the schematic
-TIA, no mismatch, after the commit that shortened the pseudo-resistors. Every row was met. The
-bias figures are the worse of -40 and 85 C.
+The table below gives the figures of ``make crossings`` run on 2026-12-23 on the commit that
+added the code-step rows, with the TIA core simulated from its extracted layout and no mismatch.
+``bias_start`` and ``det_trip`` sweep their own temperature and supply, so a crossing sets only
+their process and passives, and their figures are the worst of that sweep. ``loop_start`` at
+ff_rc_high stopped on signoff's time limit while the machine carried three jobs at once, and was
+run again with the same command beside the mismatch run alone. Rows with ``--samples 0`` print the start-up figures but do
+not judge them, so those are given as printed.
 
 .. list-table::
    :header-rows: 1
@@ -55,63 +58,137 @@ bias figures are the worse of -40 and 85 C.
      - ff_rc_high
      - ss_rc_low
    * - bias_startup_time (us)
-     - 0.145
-     - 0.234
-     - 0.186
-     - 0.176
+     - 0.1455
+     - 0.2338
+     - 0.1861
+     - 0.1762
    * - bias_startup_current (uA)
-     - 7.51
-     - 9.41
-     - 6.93
-     - 10.20
+     - 7.506
+     - 9.408
+     - 6.925
+     - 10.2
    * - tia_transimpedance (dBOhm)
-     - 109.4
-     - 112.1
-     - 109.4
-     - 112.5
+     - 107.8
+     - 109.5
+     - 107.7
+     - 110.3
    * - tia_tuning_range (dB)
-     - 12.97
-     - 12.49
-     - 12.92
-     - 12.72
+     - 12.43
+     - 11.68
+     - 12.37
+     - 12.05
+   * - tia_code_step_max (dB)
+     - 2.796 (missed)
+     - 2.935 (missed)
+     - 2.78 (missed)
+     - 3.068 (missed)
+   * - tia_code_monotonic (dB)
+     - 0.007613 (missed)
+     - -0.1915 (missed)
+     - 0.003932 (missed)
+     - -0.1897 (missed)
    * - tia_phase_margin (deg)
-     - 86.5
-     - 87.2
-     - 86.2
-     - 85.4
+     - 80.71
+     - 84.05
+     - 81.15
+     - 79.59
    * - tia_cmfb_phase_margin (deg)
-     - 81.8
-     - 66.7
-     - 72.2
-     - 70.9
+     - 66.75
+     - 67.25
+     - 63.95
+     - 60.29
    * - tia_servo_phase_margin (deg)
-     - 86.2
-     - 91.4
-     - 88.7
-     - 90.0
+     - 77.3
+     - 79.49
+     - 75.35
+     - 78.36
+   * - vref_phase_margin (deg)
+     - 62.38
+     - 67.47
+     - 63.39
+     - 65.62
    * - loop_gain_code0
-     - 6.97
-     - 7.82
-     - 4.70
-     - 11.64
+     - 6.696
+     - 6.874
+     - 4.529
+     - 10.59
    * - loop_phase_code0 (deg)
-     - -5.2
-     - +4.5
-     - -7.3
-     - +7.2
+     - -9.096
+     - 1.188
+     - -11.24
+     - 3.634
    * - loop_phase_code15 (deg)
-     - -4.2
-     - +5.1
-     - -6.4
-     - +8.4
+     - -7.021
+     - 2.521
+     - -9.303
+     - 5.86
+   * - detector_window_low (Vpp)
+     - 0.4531
+     - 0.4616
+     - 0.4545
+     - 0.4605
+   * - detector_window_high (Vpp)
+     - 0.6397
+     - 0.6482
+     - 0.6408
+     - 0.6481
+   * - detector_window_ratio
+     - 1.384
+     - 1.378
+     - 1.386
+     - 1.376
+   * - detector_offset_rejection (%)
+     - 0.3479
+     - 0.3307
+     - 0.3464
+     - 0.3363
+   * - lock_cycles
+     - 95.53
+     - 139.5
+     - 94.53
+     - 91.53
+   * - amp_vppd (Vpp)
+     - 0.55
+     - 0.4787
+     - 0.5275
+     - 0.5131
+   * - clock_mhz (MHz)
+     - 9.999
+     - 10.05
+     - 9.98
+     - 10.08
+   * - tia_offset_mv (mV)
+     - 0.007005
+     - 0.1691
+     - 0.04508
+     - 0.09395
+   * - sum_level_mv (mV)
+     - -0.19
+     - 0.1859
+     - -0.613
+     - -0.151
 
-Not run at the crossings: ``vref_loop``, ``det_trip`` and ``loop_start``. ff_rc_high gives the
-lowest loop gain (4.70 against the project row's 4), the case to watch when the limiter or the
-TIA's load changes.
+Every row of the specification and every project row was met at the four crossings except the
+two code-step rows, which miss at every corner as they do in CI (Design failures, note 62). At
+ff_hot_low_vdd the code hunted once between 0 and 1 before it locked at 139.5 cycles, the
+closest start-up figure to its limit of 150. ff_rc_high gives the lowest loop gain (4.53 against
+the project row's 4) and the code-0 loop phase nearest its limit (-11.2 degrees against -12).
 
 2. Mismatch at 100 samples
 --------------------------
 
-``make mismatch`` runs ``det_trip`` and ``loop_start`` at tt with 100 fixed-seed samples. It was
-not run: ``loop_start`` takes about 4.5 CPU minutes a run, so the target needs about 7.5 CPU
-hours. It stands in ``signoff/pending``.
+``make mismatch`` runs ``det_trip`` and ``loop_start`` at tt with 100 fixed-seed samples, with the
+TIA core extracted. It was run on 2026-12-23 on the same commit as the crossings.
+
+``det_trip`` met every row in all 100 samples. The lower trip read 0.449 to 0.477 Vppd (sigma
+6.0 mV), the upper trip 0.621 to 0.654 Vppd (sigma 6.9 mV) and the ratio 1.360 to 1.417, and
+30 mV of input offset moved a trip by 0.42% at most.
+
+``loop_start`` gave figures in 94 of its 100 samples. Samples 32 to 38 stopped on signoff's time
+limit while a clean-clone CI run shared the machine, and were not run again. Of the 94, 79 locked
+within the specification's 150 cycles (76.5 to 157.5 cycles for all that locked) at 0.467 to 0.662
+Vppd, one locked at 157.5 cycles, and 14 never locked. Those 14 ended at 0.650 to 0.695 Vppd with
+34.8 to 70.1 mV of output offset, the code hunting between 0 and 1 because that step exceeds the
+window's ratio on the drawn bank (Design failures, note 62). Three runs that locked read 10.2 to
+10.8 mV of output offset against 10. The summing-node level stayed within -0.5 to +3.4 mV in every
+run that locked. These misses stand in ``signoff/pending`` with the code-step rows.
