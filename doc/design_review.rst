@@ -14,7 +14,8 @@ every corner, and the third recomputed the revised plan's budgets from the kit's
 coefficients. Each finding below is a failing case that was shown, not suspected. The plan carries
 every fix. The last column says what covers the finding in this tree today; a finding whose cover
 is not built yet is open and stands in ``signoff/pending``. Figures in the covers come from
-the work-tree ``signoff run signoff/antler.toml`` of 2026-12-23, with the TIA core simulated from its extracted layout, unless another run is named.
+the clean-clone CI of 2026-12-23, with the TIA core simulated from its extracted layout, unless
+another run is named.
 
 2. First round, by calculation
 ------------------------------

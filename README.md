@@ -40,15 +40,15 @@ figure names the corner and sample where it falls.
 | summing_node_level (project) | -1.6 to +1.1 mV | ff_hot sample 1 | loop_start | met |
 | tia_servo_phase_margin (project) | 76.7 deg | tt | tia_loop | met |
 | tia_code_step_cm (project) | 11.6 mV | ff_hot | tia_codestep | met |
-| tia_code_step_max (project) | STEPMAX dB against 2, extracted (schematic 1.84) | STEPMAXAT | tia_ac | open |
-| tia_code_monotonic (project) | STEPMIN dB against 0.1, extracted (schematic 0.46) | STEPMINAT | tia_ac | open |
+| tia_code_step_max (project) | 3.04 dB against 2, extracted (schematic 1.84) | ff_hot | tia_ac | open |
+| tia_code_monotonic (project) | -0.20 dB against 0.1, extracted (schematic 0.46) | ff_hot | tia_ac | open |
 | detector window (project) | 0.453 to 0.648 Vppd, ratio 1.378 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | detector window, mismatch (project) | 0.459 to 0.650 Vppd, ratio 1.380 | tt, four samples | det_trip | met |
 | detector_offset_rejection (project) | 0.35% | ss_cold, -40 C, 1.62 V | det_trip | met |
 | noise_method_calibration (project) | within 0.0002% | every corner | tia_noise | met |
 
 The corner crossings and the 100-sample mismatch runs are recorded in `doc/sweeps.rst`. The
-clean-clone run took CIWALL minutes on 8 cores (CICPU CPU minutes). One `loop_start` run with the
+clean-clone run took 13.6 minutes on 8 cores (101 CPU minutes). One `loop_start` run with the
 extracted TIA took 4.3 CPU minutes (`signoff sim` at tt, one core, under `/usr/bin/time`, on an
 otherwise idle machine).
 
