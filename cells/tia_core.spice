@@ -118,7 +118,7 @@ xcsn  svn   vss              sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 25 to 80 MOhm over the corners. That clears the offset a code step leaves
 * within a few us, and its pole with Cf stays under 150 kHz. The replica sits
 * on cms, the summing nodes' own level, because the CMFB leaves the outputs
-* up to 70 mV off vcm and each 35 mV there would triple the resistance. The
+* up to about 110 mV off vcm and each 35 mV there would triple the resistance. The
 * pfet_01v8 threshold is near 1 V, so each device and the replica sit in
 * wells of their own to shed the body effect. At ss_cold the gate may bottom
 * out at vss, which only raises the resistance.
