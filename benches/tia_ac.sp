@@ -62,6 +62,7 @@ foreach c 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 1 10meg 10meg
   let ztk = db(v(outp) - v(outn))
   let step = $prev - ztk
+  echo "step_db_$c = $&step"
   if step > $step_max
     set step_max = "$&step"
   end

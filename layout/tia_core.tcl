@@ -65,13 +65,11 @@ set res_pitch 2.2
 # ----------------------------------------------------------------------------
 # A row holds tap-ringed groups: {well net centre entries down}. An ntap
 # group has a bare well with a tap at each end, to keep a summing node's well
-# small. A device
-# entry is {unit drain gate source}, a resistor entry {chain unit node node
-# ...}, and "|" marks the group centre, right of which units are mirrored.
-# Drains and sources go up to the channel above, except those on the nets in
-# down. The bank switches take their summing node down and their plate up, so
-# the two never run side by side: at code 0 every plate sits on its output,
-# and each fF between plate and summing node adds to the feedback.
+# small. A device entry is {unit drain gate source}, a resistor entry {chain
+# unit node node ...}, and "|" marks the group centre, right of which units
+# are mirrored. Drains and sources go up to the channel above, except those on
+# the nets in down. The bank and its switches are drawn apart from the rows,
+# in the feedback blocks.
 set rows {}
 
 # tail, sinks and bias mirror
@@ -180,46 +178,18 @@ lappend rows {
     {ntap inn 15.5 {{pseudo inn vgr srn}}}
 }
 
-# bank and reset switches, nfets
+# reset switches of the summing nodes
 lappend rows {
-    {psub vss 0 {
-        {nmin inp rst srp} {nbank2 inp on3 plp3} {nbank2 inp on2 plp2} {nbank1 inp on1 plp1}
-        {nbank1 inp on0 plp0} {nreturn outp ro3 plp3} {nreturn outp ro2 plp2} {nreturn outp ro1 plp1}
-        {nreturn outp ro0 plp0} |
-        {nreturn outn ro0 pln0} {nreturn outn ro1 pln1} {nreturn outn ro2 pln2} {nreturn outn ro3 pln3}
-        {nbank1 inn on0 pln0} {nbank1 inn on1 pln1} {nbank2 inn on2 pln2} {nbank2 inn on3 pln3}
-        {nmin inn rst srn}
-    } {inp inn}}
+    {psub vss 0 {{nmin inp rst srp} | {nmin inn rst srn}} {inp inn}}
 }
-
-# bank and reset switches, pfets
 lappend rows {
-    {nwell vdd 0 {
-        {preturn inp rstb srp} {pbank2 inp onb3 plp3} {pbank2 inp onb2 plp2} {pbank1 inp onb1 plp1}
-        {pbank1 inp onb0 plp0} {preturn outp rob3 plp3} {preturn outp rob2 plp2} {preturn outp rob1 plp1}
-        {preturn outp rob0 plp0} |
-        {preturn outn rob0 pln0} {preturn outn rob1 pln1} {preturn outn rob2 pln2} {preturn outn rob3 pln3}
-        {pbank1 inn onb0 pln0} {pbank1 inn onb1 pln1} {pbank2 inn onb2 pln2} {pbank2 inn onb3 pln3}
-        {preturn inn rstb srn}
-    } {inp inn}}
+    {nwell vdd 0 {{preturn inp rstb srp} | {preturn inn rstb srn}} {inp inn}}
 }
 
 # ----------------------------------------------------------------------------
 # Capacitors
 # ----------------------------------------------------------------------------
-# Feedback array of one half, top row first, inside a ring of dummies. F is a
-# fixed unit, 0 to 3 the bank bits, D a dummy tied to its own bottom plate.
-set array {
-    {3 3 2 D F D F 1 2 3 3}
-    {3 3 2 1 F 0 F D 2 3 3}
-}
-set array_nets {F inp 0 plp0 1 plp1 2 plp2 3 plp3}
-set array_centre 45
-set cap_pitch_x 5.4
-set cap_pitch_y 3.8
-
-# Single capacitors below the first row: {unit top bottom centre}. Their
-# plates leave upward between the columns of the arrays.
+# Single capacitors below the first row: {unit top bottom centre}
 set singles {
     {cservo svp vss -52}
     {cpor   pc  vss -30.5}
@@ -432,7 +402,7 @@ foreach row_terms $terms {
     foreach term $row_terms {dict incr count [lindex $term 0]}
 }
 foreach cap $singles {dict incr count [lindex $cap 1] 2; dict incr count [lindex $cap 2] 2}
-foreach net {inp inn plp0 plp1 plp2 plp3 pln0 pln1 pln2 pln3 outp outn cms} {dict incr count $net 2}
+foreach net {inp inn outp outn cms} {dict incr count $net 2}
 
 # The summing nodes and outputs keep a free track and 3 um of spine
 # clearance on each side, since every fF there moves the gain.
@@ -558,110 +528,178 @@ for {set k 0} {$k < $rows_count} {incr k} {
 }
 
 # ----------------------------------------------------------------------------
-# Feedback arrays
+# Feedback blocks
 # ----------------------------------------------------------------------------
-# Both halves share one pattern, mirrored. Bottom plates (m3) are joined on
-# the output by narrow straps, not a sheet, which keeps the summing node's
-# plates 1.5 fF further from the output. The ring sits on vss, so its plates
-# load no output. Each column of top plates leaves on m5 over the ring.
-# Nothing is painted on a top plate itself, because m4 or a via4 drawn over
-# the plate contact splits it. Columns join and land between the plates.
-set spines {}
-set y_exit [expr {$channels_top + 1.5}]
-set y0 [expr {$y_exit + 3.2}]
-foreach {half side out plate} {p 1 outp plp n -1 outn pln} {
-    set xc [expr {-$side * $array_centre}]
-    set xs {}
-    for {set c 0} {$c < 13} {incr c} {lappend xs [expr {$xc + $side * ($c - 6) * $cap_pitch_x}]}
+# Each half is drawn in its own frame, u outward from the centre line, and
+# mirrored onto x = -u for the P half, so both halves match line for line.
+# Along u: the fixed units' column, then one cluster a bit. A cluster has its
+# nfets in a substrate ring and its pfets in an n-well ring, in the order inp,
+# summing nfet, plate, return nfet, outp, outp, return pfet, plate, summing
+# pfet, inp, so its plate meets only its own switches. Each bit's units stand
+# in one column above its cluster. Between the rows and the columns lie, from
+# the bottom, the summing-node bus, the switches, the plate joints and the
+# output bus. Every gate is driven from below by an m4 spine that crosses the
+# summing-node bus at right angles.
+#
+# bit  summing nfet  summing pfet  units
+set bits {
+    0    nbank1        pbank1        1
+    1    nbank1        pbank1        2
+    2    nbank2        pbank2        4
+    3    nbank2        pbank2        8
+}
+set unit_pitch  3.8    ;# bottom plates 1.2 apart
+set well_gap    2.0    ;# substrate ring to n-well ring, centre lines
+set ring_half   3.6    ;# row centre to ring centre line
+set fixed_u     4.0    ;# fixed column centre from the centre line
 
-    # bottom plates, the ring on vss and the units inside on the output
-    set top_y [expr {$y0 + 3 * $cap_pitch_y + 1.24}]
-    foreach y [list $y0 [expr {$y0 + 3 * $cap_pitch_y}]] {
-        rect m3 [lindex $xs 0] [expr {$y - 0.3}] [expr {[lindex $xs 12] + $side * 3.0}] [expr {$y + 0.3}]
-    }
-    foreach c {0 12} {
-        set x [expr {[lindex $xs $c] + $side * 1.71}]
-        rect m3 [expr {$x - 0.3}] [expr {$y0 - 1.24}] [expr {$x + 0.3}] $top_y
-    }
-    foreach r {1 2} {
-        set y [expr {$y0 + $r * $cap_pitch_y}]
-        set x1 [expr {$r == 1 ? [lindex $xs 0] + $side * 2.49 : [lindex $xs 1]}]
-        rect m3 $x1 [expr {$y - 0.3}] [lindex $xs 11] [expr {$y + 0.3}]
-    }
-    for {set c 1} {$c < 12} {incr c} {
-        set x [expr {[lindex $xs $c] + $side * 1.71}]
-        rect m3 [expr {$x - 0.3}] [expr {$y0 + $cap_pitch_y - 1.24}] [expr {$x + 0.3}] [expr {$y0 + 2 * $cap_pitch_y + 1.24}]
-    }
+# A gate or rail is taken to m4 one step below its contact, clear of the
+# terminal vias beside a short unit.
+proc stack {x y} {
+    via1 $x $y ew ew
+    set y_via [expr {$y - 0.4}]
+    rect m2 [expr {$x - 0.18}] [expr {$y_via - 0.19}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    via2 $x $y_via
+    rect m3 [expr {$x - 0.3}] [expr {$y_via - 0.3}] [expr {$x + 0.3}] [expr {$y_via + 0.3}]
+    via3 $x $y_via
+    return $y_via
+}
 
-    for {set r 0} {$r < 4} {incr r} {
-        for {set c 0} {$c < 13} {incr c} {
-            set x [lindex $xs $c]
-            set y [expr {$y0 + $r * $cap_pitch_y}]
-            place u_cunit $x $y [expr {$side < 0}]
-            set net D
-            if {$r > 0 && $r < 3 && $c > 0 && $c < 12} {
-                set net [lindex $array [expr {2 - $r}] [expr {$c - 1}]]
-            }
-            if {$net eq "D"} {
-                rect m4 [expr {$x + $side * 0.115}] [expr {$y - 0.3}] [expr {$x + $side * 1.5}] [expr {$y + 0.3}]
-            }
+proc ring {well u1 u2 y1 y2 s} {
+    box values [q [expr {min($s * $u1, $s * $u2)}]]um [q $y1]um \
+        [q [expr {max($s * $u1, $s * $u2)}]]um [q $y2]um
+    if {$well eq "nwell"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+}
+
+proc column {u y_bottom count s} {
+    global unit_pitch
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$y_bottom + 1.24 + $i * $unit_pitch}]
+        place u_cunit [expr {$s * $u}] $y [expr {$s < 0}]
+        if {$i > 0} {
+            rect m4 [expr {$s * ($u - 1.23)}] [expr {$y - $unit_pitch + 0.845}] \
+                [expr {$s * ($u - 0.23)}] [expr {$y - 0.845}]
         }
     }
+    return [expr {$y_bottom + 1.24 + ($count - 1) * $unit_pitch}]
+}
 
-    # top plate columns
-    for {set c 1} {$c < 12} {incr c} {
-        set x [expr {[lindex $xs $c] - $side * 0.73}]
-        set lower [lindex $array 1 [expr {$c - 1}]]
-        set upper [lindex $array 0 [expr {$c - 1}]]
-        set y_lower [expr {$y0 + $cap_pitch_y}]
-        set y_upper [expr {$y0 + 2 * $cap_pitch_y}]
-        if {$lower ne "D"} {
-            set net $lower
-            set y $y_lower
-            if {$upper eq $lower} {
-                rect m4 [expr {$x - 0.5}] [expr {$y_lower + 0.845}] [expr {$x + 0.5}] [expr {$y_upper - 0.845}]
-            }
-        } elseif {$upper ne "D"} {
-            set net $upper
-            set y $y_upper
-        } else continue
-        set net [dict get $array_nets $net]
-        if {$net ne "inp"} {set net $plate[string index $net end]}
-        if {$net eq "inp" && $half eq "n"} {set net inn}
-        set land [expr {$y - $cap_pitch_y / 2.0}]
-        rect m4 [expr {$x - 0.5}] $land [expr {$x + 0.5}] [expr {$y - 0.845}]
-        via4 $x $land
-        rect m5 [expr {$x - 0.8}] [expr {$y_exit - 0.8}] [expr {$x + 0.8}] [expr {$land + 0.8}]
-        via4 $x $y_exit
-        lappend spines [list $net $x $y_exit fixed]
+set y_inp   [expr {$channels_top + 2.0}]
+set y_row   [expr {$y_inp + 5.0}]
+set y_joint [expr {$y_row + $ring_half + 1.2}]
+set y_out   [expr {$y_joint + 2.0}]
+set y_caps  [expr {$y_out + 1.5}]
+set dx_n    0.22
+set dx_p    0.32
+
+foreach {s inp out} {-1 inp outp 1 inn outn} {
+    # fixed units, their summing-node strap down to the bus
+    set top [column $fixed_u $y_caps 4 $s]
+    set u_strap [expr {$fixed_u - 0.73}]
+    rect m4 [expr {$s * ($u_strap - 0.5)}] $y_inp [expr {$s * ($u_strap + 0.5)}] [expr {$y_caps + 0.395}]
+    via3 [expr {$s * $u_strap}] $y_inp
+    lappend spines [list $inp [expr {$s * $u_strap}] $y_inp fixed]
+    set u_strip [expr {$fixed_u + 1.71}]
+    rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_out - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$top + 1.18}]
+    via3 [expr {$s * $u_strip}] $y_out
+    set out_first $u_strip
+
+    set u0 [expr {$fixed_u + 2.5}]
+    foreach {bit nsum psum count} $bits {
+        set u_a [expr {$u0 + 1.265}]
+        set u_b [expr {$u_a + 1.43}]
+        set u1  [expr {$u0 + 3.96 + $well_gap}]
+        set u_c [expr {$u1 + 1.545}]
+        set u_d [expr {$u_c + 1.99}]
+        set u_end [expr {$u1 + 5.08}]
+
+        # switches, each unit drawn with its inner terminal toward the centre
+        foreach {unit u gate} [list $nsum $u_a on$bit nreturn $u_b ro$bit preturn $u_c rob$bit $psum $u_d onb$bit] {
+            place u_$unit [expr {$s * $u}] $y_row [expr {$s < 0}]
+            lassign [dict get $size $unit] w l pfet
+            set pad [expr {$w / 2.0 + ($pfet ? 0.32 : 0.275)}]
+            set y [stack [expr {$s * $u}] [expr {$y_row - $pad}]]
+            lappend spines [list $gate [expr {$s * $u}] $y fixed]
+        }
+        ring psub $u0 [expr {$u0 + 3.96}] [expr {$y_row - $ring_half}] [expr {$y_row + $ring_half}] $s
+        ring nwell $u1 $u_end [expr {$y_row - $ring_half}] [expr {$y_row + $ring_half}] $s
+        foreach {u y} [list [expr {$u0 + 1.98}] [expr {$y_row - $ring_half}] \
+                [expr {$u1 + 2.54}] [expr {$y_row + $ring_half}]] {
+            square [expr {$s * $u}] $y 0.085
+            paint mcon
+        }
+
+        # summing-node terminals down to the bus
+        foreach {u outward} [list [expr {$u_a - $dx_n}] -1 [expr {$u_d + $dx_p}] 1] {
+            set x [expr {$s * $u}]
+            set x_down [expr {$s * ($u + $outward * 0.3)}]
+            via1 $x $y_row ns
+            rect m2 [expr {$x - $s * $outward * 0.13}] [expr {$y_row - 0.18}] [expr {$x_down + $s * $outward * 0.13}] [expr {$y_row + 0.18}]
+            rect m2 [expr {$x_down - 0.13}] $y_inp [expr {$x_down + 0.13}] $y_row
+            via2 $x_down $y_inp
+        }
+        set inp_last [expr {$u_d + $dx_p + 0.3}]
+
+        # output terminals up to the output bus
+        foreach u [list [expr {$u_b + $dx_n}] [expr {$u_c - $dx_p}]] {
+            set x [expr {$s * $u}]
+            via1 $x $y_row ns
+            rect m2 [expr {$x - 0.13}] $y_row [expr {$x + 0.13}] $y_out
+            via2 $x $y_out
+        }
+
+        # plate, joined between its two pairs and up to its column
+        set u_p1 [expr {($u_a + $u_b) / 2.0}]
+        set u_p2 [expr {($u_c + $u_d) / 2.0}]
+        foreach {u_left u_right u_mid} [list [expr {$u_a + $dx_n}] [expr {$u_b - $dx_n}] $u_p1 \
+                [expr {$u_c + $dx_p}] [expr {$u_d - $dx_p}] $u_p2] {
+            rect m1 [expr {$s * $u_left}] [expr {$y_row - 0.15}] [expr {$s * $u_right}] [expr {$y_row + 0.15}]
+            set x [expr {$s * $u_mid}]
+            via1 $x $y_row ns
+            rect m2 [expr {$x - 0.13}] $y_row [expr {$x + 0.13}] $y_joint
+            via2 $x $y_joint
+        }
+        rect m3 [expr {$s * $u_p1}] [expr {$y_joint - 0.21}] [expr {$s * $u_p2}] [expr {$y_joint + 0.21}]
+        via3 [expr {$s * $u_p2}] $y_joint
+        set u_col [expr {$u_p2 + 0.73}]
+        set top [column $u_col $y_caps $count $s]
+        rect m4 [expr {$s * ($u_p2 - 0.5)}] $y_joint [expr {$s * ($u_p2 + 0.5)}] [expr {$y_caps + 0.395}]
+        set u_strip [expr {$u_col + 1.71}]
+        rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_out - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$top + 1.18}]
+        via3 [expr {$s * $u_strip}] $y_out
+
+        set u0 [expr {$u_end + $well_gap}]
     }
 
-    # output, out past the ring between its first two rows
-    set x [expr {[lindex $xs 0] + $side * 2.7}]
-    set x_out [expr {[lindex $xs 0] - $side * 2.5}]
-    set y_gap [expr {$y0 + $cap_pitch_y / 2.0}]
-    via3 $x [expr {$y0 + $cap_pitch_y}]
-    rect m4 [expr {$x - 0.2}] [expr {$y_gap - 0.2}] [expr {$x + 0.2}] [expr {$y0 + $cap_pitch_y}]
-    rect m4 $x [expr {$y_gap - 0.2}] $x_out [expr {$y_gap + 0.2}]
-    rect m4 [expr {$x_out - 0.2}] $y_exit [expr {$x_out + 0.2}] [expr {$y_gap + 0.2}]
-    lappend spines [list $out $x_out $y_exit fixed]
+    # supply rails on the ring edges, out to their spines
+    set u_vss [expr {$u0 + 0.5}]
+    set u_vdd [expr {$u0 + 1.5}]
+    set u_first [expr {$fixed_u + 2.5}]
+    foreach {net u y} [list vss $u_vss [expr {$y_row - $ring_half}] vdd $u_vdd [expr {$y_row + $ring_half}]] {
+        rect m1 [expr {$s * $u_first}] [expr {$y - 0.2}] [expr {$s * ($u + 0.2)}] [expr {$y + 0.2}]
+        lappend spines [list $net [expr {$s * $u}] [stack [expr {$s * $u}] $y] fixed]
+    }
 
-    # ring to vss at the inner end
-    set x [expr {[lindex $xs 12] + $side * 2.7}]
-    via3 $x $y0
-    rect m4 [expr {$x - 0.2}] $y_exit [expr {$x + 0.2}] $y0
-    lappend spines [list vss $x $y_exit fixed]
+    # CMFB sense capacitor at the outer end, its bottom plate on the output
+    set u_sense [expr {$u0 + 9.5}]
+    set y [expr {$y_caps + 2.14}]
+    place u_csense [expr {$s * $u_sense}] $y [expr {$s < 0}]
+    set u_strip [expr {$u_sense + 2.57}]
+    rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_out - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$y + 2.08}]
+    via3 [expr {$s * $u_strip}] $y_out
+    set u_top [expr {$u_sense - 0.73}]
+    rect m4 [expr {$s * ($u_top - 0.2)}] [expr {$y_inp}] [expr {$s * ($u_top + 0.2)}] [expr {$y - 1.705}]
+    lappend spines [list cms [expr {$s * $u_top}] $y_inp fixed]
 
-    # CMFB sense capacitor beside the array, its bottom plate on the output
-    set x [expr {-$side * 5}]
-    set y [expr {$y0 + 1.5 * $cap_pitch_y}]
-    place u_csense $x $y [expr {$side > 0}]
-    set strap [expr {[lindex $xs 11] + $side * 1.71}]
-    via3 $strap $y
-    rect m4 $strap [expr {$y - 0.2}] [expr {$x - $side * 2.5}] [expr {$y + 0.2}]
-    set x [expr {$x + $side * 0.73}]
-    rect m4 [expr {$x - 0.2}] $y_exit [expr {$x + 0.2}] [expr {$y - 1.705}]
-    lappend spines [list cms $x $y_exit fixed]
+    # output down from the bus, between the rails' spines and the sense capacitor
+    set u_drop [expr {$u0 + 5.0}]
+    rect m4 [expr {$s * ($u_drop - 0.2)}] $y_inp [expr {$s * ($u_drop + 0.2)}] $y_out
+    via3 [expr {$s * $u_drop}] $y_out
+    lappend spines [list $out [expr {$s * $u_drop}] $y_inp fixed]
+
+    # buses
+    rect m3 [expr {$s * ($u_strap - 0.16)}] [expr {$y_inp - 0.21}] [expr {$s * ($inp_last + 0.13)}] [expr {$y_inp + 0.21}]
+    rect m3 [expr {$s * ($out_first - 0.24)}] [expr {$y_out - 0.21}] [expr {$s * ($u_sense + 2.81)}] [expr {$y_out + 0.21}]
 }
 
 # ----------------------------------------------------------------------------
