@@ -1,9 +1,6 @@
 * ----------------------------------------------------------------------------
 * cosim_check.sp    Calibrator co-simulation check, plain ngspice
 * ----------------------------------------------------------------------------
-* Run from benches/ after building ../build/cosim/calibrator_cosim.vvp.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 * supply
@@ -24,7 +21,7 @@ vabove above 0 pwl(0 0 2u 0 2.001u {vdd} 8u {vdd} 8.001u 0)
 .model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model to_analog  dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 +                            t_rise=1n t_fall=1n)
-.model calibrator d_cosim simulation="ivlng" sim_args=["../build/cosim/calibrator_cosim.vvp"]
+.model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim.vvp"]
 
 ain   [above below rst_n clk] [above_d below_d rst_n_d clk_d] to_logic
 acal  [above_d below_d rst_n_d clk_d] [fail_d locked_d code3_d code2_d code1_d code0_d] calibrator
@@ -46,20 +43,16 @@ save code0 code1 code2 code3 locked fail
 tran 0.5n 11.5u 0 2n
 
 * code steps and lock
-let t_code1 = -1
-let t_code2 = -1
-let t_lock  = -1
+* No measure has a default value, so a step or lock that never comes leaves
+* its vector undefined and the lines that use it void the run.
 meas tran t_code1 when v(code0)=0.9 rise=1
 meas tran t_code2 when v(code1)=0.9 rise=1
 meas tran t_lock  when v(locked)=0.9 rise=1
 
 * idle and final state
 let code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9)
-let code_idle = -1
-let code_end  = -1
 meas tran code_idle find code at=5.5u
 meas tran code_end  find code at=11.4u
-let fail_max = -1
 meas tran fail_max  max v(fail)
 
 let code1_us   = t_code1*1e6
