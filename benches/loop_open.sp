@@ -27,12 +27,12 @@ xref   rep thlo thhi idrv ib_ref vdd 0 vref
 * Drive source
 * ----------------------------------------------------------------------------
 * The source sits at the drive's DC level behind the limiter's output
-* resistance. Keep these lengths equal to the limiter's stage-2 loads.
+* resistance, drawn at the length of the limiter's stage-2 loads.
 vsrc   src   0    {vdd-0.1}
 vsrcp  srcp  src  dc 0 ac  0.5
 vsrcn  srcn  src  dc 0 ac -0.5
-xrsp   srcp  dinp 0 sky130_fd_pr__res_high_po_0p35 l=10.4
-xrsn   srcn  dinn 0 sky130_fd_pr__res_high_po_0p35 l=10.4
+xrsp   srcp  dinp 0 sky130_fd_pr__res_high_po_0p35 l={limiter_load_l}
+xrsn   srcn  dinn 0 sky130_fd_pr__res_high_po_0p35 l={limiter_load_l}
 cwsp   dinp  0    10f
 cwsn   dinn  0    10f
 

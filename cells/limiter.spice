@@ -1,6 +1,12 @@
 * ----------------------------------------------------------------------------
 * limiter.spice    Two-stage resistively loaded limiter
 * ----------------------------------------------------------------------------
+
+* stage-2 load length
+* loop_open's drive source takes this length too, so that it keeps standing
+* for the drive's output resistance when the loads change.
+.param limiter_load_l = 14
+
 .subckt limiter inp inn limp limn drvp drvn ib idrv vdd vss
 
 * input coupling
@@ -58,8 +64,8 @@ xc2   rcp   rcn   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                        
 * so the drive holds over the poly corner only while these loads keep w=0.35.
 xm3   drvn  rcp   tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ near weak inversion for a sharp limit
 xm4   drvp  rcn   tail2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr5   vdd   drvn  vss   sky130_fd_pr__res_high_po_0p35 l=14                                         $ 15.1 kOhm, sets 0.70 Vppd fundamental
-xr6   vdd   drvp  vss   sky130_fd_pr__res_high_po_0p35 l=14
+xr5   vdd   drvn  vss   sky130_fd_pr__res_high_po_0p35 l={limiter_load_l}                           $ 15.1 kOhm, sets 0.70 Vppd fundamental
+xr6   vdd   drvp  vss   sky130_fd_pr__res_high_po_0p35 l={limiter_load_l}
 
 * ----------------------------------------------------------------------------
 * wire loads (estimated, drop when drawn)
