@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_layout.py    Project tree checks
+# test_cell_netlists.py    Rules every cell schematic must keep
 # ----------------------------------------------------------------------------
 import re
 from pathlib import Path
