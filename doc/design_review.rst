@@ -8,10 +8,12 @@ Design review
 1. Scope
 --------
 
-The plan of antler-sustain was reviewed three times by readers who had no part in it. The first
+The plan of antler-sustain was reviewed four times by readers who had no part in it. The first
 round worked cases through the plan by hand, the second read the first whole-loop simulation at
 every corner, and the third recomputed the revised plan's budgets from the kit's mismatch
-coefficients. Each finding below is a failing case that was shown, not suspected. The plan carries
+coefficients. The fourth ran the loop with the drawn and extracted TIA core on a clean clone,
+read the extraction for the couplings of the bank's plates and drive lines, and ran the loop at
+the low end of the motional-resistance range. Each finding below is a failing case that was shown, not suspected. The plan carries
 every fix. The last column says what covers the finding in this tree today; a finding whose cover
 is not built yet is open and stands in ``signoff/pending``. Figures in the covers come from
 the clean-clone CI of 2026-12-23, with the TIA core simulated from its extracted layout, unless
@@ -38,8 +40,9 @@ The first round found the following faults in the plan.
        The drive swing was PTAT and the RC loss and Cf moved with the corners.
      - RC network between the limiter's stages, so the output stage limits after it. Output tail
        idrv = Vref / R with R matched to the load. Typical code-0 amplitude 0.65 Vppd.
-     - ``limiter_drive`` (drive swing at each corner); ``loop_start`` at every corner with four
-       mismatch samples, lock at 79.5 to 110.5 cycles and 0.498 to 0.636 Vppd
+     - ``limiter_drive`` row ``limiter_drive_swing`` at every corner (R28); ``loop_start`` at
+       every corner with four mismatch samples, lock at 79.5 to 110.5 cycles and 0.498 to
+       0.636 Vppd
    * - R2
      - serious
      - An off bank plate parked at vss and switched onto the 1.0 V summing node pulled the input
@@ -49,7 +52,7 @@ The first round found the following faults in the plan.
        change on one clock edge.
      - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down; 8.3 to
        11.6 mV over the corners on the extracted core);
-       ``loop_start``. Idle units are now shorted to their own output instead (section 5).
+       ``loop_start``. Idle units are now shorted to their own output instead (section 6).
    * - R3
      - serious
      - The full-wave peak detector reads low by a PTAT deficit (about 50 mV at 27 C), so a
@@ -115,7 +118,7 @@ inverting from its input to its same-named output, and the lock count n0 + 16 (k
 --------------------------------------------
 
 The second round ran the first whole loop at every corner and with mismatch. Its findings are
-measured. Sections 5 and 6 say how the repairs were built and what is still open.
+measured. Sections 6 and 7 say how the repairs were built and what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +162,16 @@ measured. Sections 5 and 6 say how the repairs were built and what is still open
        the window and lock at code 0, which settles at 0.80 Vppd.
      - A settle input that doubles the check interval up to 16,384 clocks. The model judges
        lock on the settled amplitude.
-     - ``calibrator_sim`` case at Q = 10,000 and ``lock_range``, not built yet
+     - The calibrator has no settle input yet. It comes with the calibrator's revision, which
+       is not built, as are the ``calibrator_sim`` case at Q = 10,000 and ``lock_range``
    * - R15
      - serious
      - A comparator chattering near a threshold is missed or seen at every check by the phase
        of one clock.
      - Each flag judged over the second half of its interval.
-     - ``calibrator_sim`` chatter cases, not built yet
+     - The calibrator does not have this rule yet and still samples each flag on one clock of
+       the interval. The rule comes with the calibrator's revision, which is not built, as
+       are the ``calibrator_sim`` chatter cases
    * - R16
      - minor
      - The TIA's nfet cascodes differed between halves (w = 10 against w = 4).
@@ -212,13 +218,14 @@ The third round recomputed the revised plan by hand.
        at code 0, and the effective window is narrower than a code step.
      - Above counts on any clock of the half-interval, below only on every clock. A reversing
        step flags fail.
-     - ``calibrator_sim`` cases, not built yet
+     - The calibrator does not have these rules yet. They come with the calibrator's
+       revision, which is not built, as are the ``calibrator_sim`` cases
    * - R21
      - minor
      - Both outputs' parked plates load the reference with 363 fF at cap high, so a 3 pF bypass
        is only eight times it.
      - At least 3.7 pF, or a buffer.
-     - The idle units no longer hang on the reference (section 5), which keeps a 2 pF bypass;
+     - The idle units no longer hang on the reference (section 6), which keeps a 2 pF bypass;
        ``tia_loop`` CMFB margin
    * - R22
      - minor
@@ -235,7 +242,92 @@ The third round recomputed the revised plan by hand.
        after the bias starts; ``loop_start`` row ``summing_node_level``, -1.6 to +1.1 mV over
        every corner and sample
 
-5. Departures from the plan
+5. Fourth round, on the drawn core
+----------------------------------
+
+The fourth round found the following faults, each measured on the extraction or in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R24
+     - serious
+     - On the extracted core at tt the transimpedance falls 2.92 dB from code 0 to 1, rises
+       0.09 dB from code 11 to 12 and falls only 0.06 dB from 13 to 14. Each plate carries
+       4.8 to 10.8 fF to its output and 5.6 to 10.1 fF to the next bit's plate, so a plate
+       switched in adds its own wiring to the feedback and bit 0 weighs about two units. Where
+       a step exceeds the window's ratio the code hunts, and 14 of 94 samples of the 100-sample
+       start-up never locked.
+     - Each bit's units in one group beside its own switches, with plate nets a few um long,
+       bounded by vss and kept clear of output, summing-node and other plate tracks. The
+       feedback block is placed explicitly, not through the row channels. Common centroid
+       across the bank is dropped, because units drawn alike hold each bit within about 10%
+       of its weight.
+     - ``tia_ac`` rows ``tia_code_step_max`` and ``tia_code_monotonic`` at every corner on the
+       extracted core, with every step printed, and the 100-sample start-up (``make
+       mismatch``). Open on the present drawing, with 3.04 dB and -0.20 dB at ff_hot and 14 of
+       94 samples unlocked (Sweeps outside CI, section 2)
+   * - R25
+     - serious
+     - The extracted drive lines of bit 0 couple 1.82 fF (on0) and 2.98 fF (onb0) into inp but
+       0.57 and 0.47 fF into inn, and bit 3 is alike. Each bit edge puts about 2.3 fC of
+       differential charge on Cf, 38 mV at the output. At Rm 100 kOhm the output offset read
+       -113 mV after the step from code 0 to 1 and -225 mV after 1 to 2, and still +54 to
+       +75 mV at lock. ``tia_codestep`` applied no signal and read only the common mode, and
+       the offset row is read long after the last step.
+     - The halves are mirror images, every code, reset and drive line included. Drive lines
+       cross the summing nodes at right angles or under a vss shield. Each bit edge puts under
+       0.3 fC of differential charge on the feedback.
+     - ``tia_codestep`` with a 0.6 Vppd signal and each bit edge up and down at the swing's
+       peak, differential offset 16 clocks later at most 10 mV at every corner (project row).
+       Figure to be run
+   * - R26
+     - serious
+     - No run covered the low end of the motional-resistance range. At Rm 100 kOhm and tt the
+       TIA clips at 1.45 to 1.6 Vppd at code 0, the calibrator steps every 16 clocks up to
+       code 7, and the loop locks at 187.5 cycles, after the 18 us bench has ended. At ss_cold
+       it locks at code 5 at 159.5 cycles.
+     - ``loop_start`` takes the motional resistance and the run's length as parameters, with
+       rows at Rm 100 kOhm.
+     - ``loop_start`` rows at Rm 100 kOhm at every corner, lock inside the window within 250
+       cycles and output offset at most 10 mV after lock (project rows). Figures to be run
+   * - R27
+     - minor
+     - At tt the loop settles at code 0 at 0.637 Vppd against an upper trip of 0.636 to
+       0.644 Vppd, so whether a check sees above is decided by the phase of the one clock on
+       which the calibrator samples it.
+     - The calibrator's flag rules of R15 and R20. With every step under 2 dB either outcome
+       locks inside the window.
+     - The calibrator does not have those rules yet. They come with the calibrator's revision,
+       which is not built, as are the ``calibrator_sim`` chatter cases. ``loop_start`` at every
+       corner and sample locks at 0.498 to 0.636 Vppd
+   * - R28
+     - minor
+     - ``limiter_drive`` ran under no row, so R1's cover gave no figure. ``loop_open``'s source
+       resistors (l = 10.4) no longer matched the limiter's stage-2 loads (l = 14) that they
+       stand for.
+     - A row on the drive swing at every corner. The source drawn at the size of the loads.
+     - ``limiter_drive`` row ``limiter_drive_swing``, 0.57 to 0.78 Vppd, read 0.640 at ss_cold,
+       0.679 at tt and 0.718 at ff_hot (``signoff sim``, schematic, no mismatch, 2026-12-23).
+       ``loop_open``'s source takes the loads' length from one parameter of the limiter's
+       netlist, and its code-0 loop gain at tt reads 6.81 against 6.90 with l = 10.4
+       (``signoff sim``, extracted core, no mismatch, 2026-12-23)
+
+The drive row's limits follow from the amplitude plan. Code 0 at Rm 300 kOhm must reach the
+0.46 Vppd lower trip with the lowest code-0 transimpedance (107.73 dBOhm at ss_cold, 243 kOhm),
+so the drive must be at least 0.57 Vppd. Code 15 at Rm 100 kOhm must stay under the 0.635 Vppd
+upper trip with the highest code-15 transimpedance (98.13 dBOhm at ff_hot, 81 kOhm), so the drive
+must be at most 0.78 Vppd. Both transimpedances come from ``tia_ac`` on the present extracted
+core (``signoff sim``, no mismatch, 2026-12-23), so the limits must be checked again when the
+core is redrawn.
+
+6. Departures from the plan
 ---------------------------
 
 The repairs were built with four departures from the plan.
@@ -273,7 +365,7 @@ failing cases against the plan's budgets or this document's own text listed in t
      - With the idle plates on the outputs every fF between a plate and its summing node is
        feedback at code 0. The drawn core carried 11.0 fF a half against 8 fF, so the
        code-0 transimpedance at cap high falls about 1.1 dB, under the plan's 108 dBOhm.
-     - open, ``tia_feedback_parasitic`` (section 6)
+     - open, ``tia_feedback_parasitic`` (section 7)
    * - falling edge
      - The text said only the plate parasitic carries the swing. A unit switched out takes
        its share of the swing, 46 mV differential at ff_hot on a 1 to 2 step.
@@ -291,12 +383,12 @@ failing cases against the plan's budgets or this document's own text listed in t
        ff_hot. On supply ramps of 20 and 100 us the reset releases at 1.44 and 1.25 V, before
        the supply is up, and the summing nodes end the ramp 57 and 71 mV low.
      - servo nodes tied to the outputs in reset (note 61); the slow ramps are open
-       (section 6)
+       (section 7)
    * - pseudo-resistance
      - 24 to 77 MOhm breaks the plan's 100 MOhm rule and was not listed as a departure.
      - listed above
 
-6. Open findings
+7. Open findings
 ----------------
 
 The following cases remain open.
