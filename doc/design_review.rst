@@ -313,19 +313,18 @@ The fourth round found the following faults, each measured on the extraction or 
        resistors (l = 10.4) no longer matched the limiter's stage-2 loads (l = 14) that they
        stand for.
      - A row on the drive swing at every corner. The source drawn at the size of the loads.
-     - ``limiter_drive`` row ``limiter_drive_swing``, 0.57 to 0.78 Vppd, read 0.640 at ss_cold,
+     - ``limiter_drive`` row ``limiter_drive_swing``, 0.54 to 0.74 Vppd, read 0.640 at ss_cold,
        0.679 at tt and 0.718 at ff_hot (``signoff sim``, schematic, no mismatch, 2026-12-23).
        ``loop_open``'s source takes the loads' length from one parameter of the limiter's
        netlist, and its code-0 loop gain at tt reads 6.81 against 6.90 with l = 10.4
        (``signoff sim``, extracted core, no mismatch, 2026-12-23)
 
 The drive row's limits follow from the amplitude plan. Code 0 at Rm 300 kOhm must reach the
-0.46 Vppd lower trip with the lowest code-0 transimpedance (107.73 dBOhm at ss_cold, 243 kOhm),
-so the drive must be at least 0.57 Vppd. Code 15 at Rm 100 kOhm must stay under the 0.635 Vppd
-upper trip with the highest code-15 transimpedance (98.13 dBOhm at ff_hot, 81 kOhm), so the drive
-must be at most 0.78 Vppd. Both transimpedances come from ``tia_ac`` on the present extracted
-core (``signoff sim``, no mismatch, 2026-12-23), so the limits must be checked again when the
-core is redrawn.
+0.46 Vppd lower trip with the lowest code-0 transimpedance (108.24 dBOhm at ss_cold, 258 kOhm),
+so the drive must be at least 0.54 Vppd. Code 15 at Rm 100 kOhm must stay under the 0.635 Vppd
+upper trip with the highest code-15 transimpedance (98.66 dBOhm at ff_hot, 86 kOhm), so the drive
+must be at most 0.74 Vppd. Both transimpedances come from ``tia_ac`` on the redrawn extracted
+core (``signoff sim``, no mismatch, 2026-12-23).
 
 6. Departures from the plan
 ---------------------------
