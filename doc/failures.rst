@@ -313,3 +313,18 @@ run of that copy, which is not kept.
     coupling between bits 0 and 1 from 5.6 to 3.0 fF but raised the code-0 feedback to 12.2 fF,
     and grouping each bit's summing and return switches side by side (branch bank) moved the
     largest step at tt from 2.92 to 2.68 dB. Open.
+63. Feedback block redrawn. Each half's bank is now drawn beside its own summing-node bus, one
+    column of units a bit above a cluster of its four switches (summing and return, n and p),
+    with the plate joined inside the cluster and run straight up to its column. The rows hold
+    no bank switch any more, and no plate enters a channel. In the extraction (`signoff run
+    signoff/tia.toml`, 2026-12-23) the plates of bits 0 to 3 carry 1.87, 2.66, 4.24 and 7.38
+    fF to their output and 0.36, 0.35, 1.21 and 1.21 fF to their summing node, and no plate
+    couples more than 0.1 fF to another. About 0.79 fF of each plate's coupling to the output
+    grows with its unit count, so it scales every weight alike. The code-0 parasitic feedback
+    is 3.45 fF direct and 3.13 fF through the idle plates, 6.6 fF a half against the 8 fF the
+    design allows, and both halves read alike to 0.01 fF. Every drive line couples 0.5 to 0.7
+    fF to each summing node. The largest split between the halves is 0.21 fF, on onb0, about
+    0.4 fC on a bit-0 edge before the opposite split of rob0 takes 0.2 fC of it back. tia_ac
+    on the extracted core steps 1.72 to 1.78 dB from code 0 to 1 and 0.44 to 0.47 dB at the
+    smallest step, falling at every code at tt, ss_cold and ff_hot. The tuning range is 12.12
+    dB at ff_hot, its lowest, and the code-0 transimpedance 108.24 dBOhm at ss_cold.
