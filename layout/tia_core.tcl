@@ -175,7 +175,7 @@ lappend rows {
         {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs} {gatereplica vgr vgr rs}
         {preset rs rst cms}
     }}
-    {ntap inn 15.5 {{pseudo inn vgr srn}}}
+    {ntap inn 20.7 {{pseudo inn vgr srn}}}
 }
 
 # reset switches of the summing nodes
