@@ -31,7 +31,9 @@ $(LAYOUT): layout/tia_core.tcl
 loop: $(COSIM) $(LAYOUT)
 	signoff sim signoff/antler.toml loop_start --corner tt --samples 0
 
-# Corner crossings, each block's shortest bench and the whole loop (outside CI)
+# Corner crossings, each block's shortest bench and the whole loop (outside CI).
+# loop_start runs twice at each crossing, at Rm 300 kOhm over 18 us and, for
+# the rm100k rows, at Rm 100 kOhm over 27 us, two ngspice side by side.
 CROSSINGS       := ss_cold_high_vdd ff_hot_low_vdd ff_rc_high ss_rc_low
 CROSSING_BENCHES := bias_start tia_ac tia_loop vref_loop loop_open det_trip loop_start
 

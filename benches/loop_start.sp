@@ -4,8 +4,8 @@
 .include ../cells/antler_sustain.spice
 .include models/bvd_resonator.spice
 .include models/flop_load.spice
-.param vdd=1.8 gprobe=1u fhp=1meg
-.csparam supply={vdd} fhp={fhp}
+.param vdd=1.8 gprobe=1u fhp=1meg rm=300k tstop=18u
+.csparam supply={vdd} fhp={fhp} tstop={tstop}
 
 * ----------------------------------------------------------------------------
 * Supply, 1 us ramp
@@ -17,7 +17,7 @@ rsup   sup   vdd  1
 * Sustaining amplifier, resonator and clock load
 * ----------------------------------------------------------------------------
 xdut   snsp snsn drvp drvn code0 code1 code2 code3 below above clk vdd 0 antler_sustain
-xres   drvp drvn snsp snsn bvd_resonator rm=300k q=20
+xres   drvp drvn snsp snsn bvd_resonator rm={rm} q=20
 xload  clk vdd 0 flop_load
 
 * Start-up noise. A seeded Gaussian sequence drives a transconductor into the
@@ -85,8 +85,9 @@ alter ginj gain = $injection
 * KLU takes about a sixth off the transient's CPU time. It is kept out of the
 * noise run, which it breaks.
 option klu
-save clk locked xdut.outp xdut.outn snsp snsn vsup#branch
-tran 0.5n 18u 0 1n
+save clk locked code0 code1 code2 code3 xdut.outp xdut.outn snsp snsn vsup#branch
+set tstop = "$&tstop"
+tran 0.5n $tstop 0 1n
 
 * lock
 * A loop that never locks reads 1000 cycles, so its row fails rather than
@@ -96,20 +97,28 @@ meas tran tlock when v(locked)=0.9 rise=1
 let lock_cycles = tlock/100n
 echo "lock_cycles = $&lock_cycles"
 
+* code at the end of the run
+let last = length(time) - 1
+let final_code = (v(code0)[last] gt supply/2) + 2*(v(code1)[last] gt supply/2) + 4*(v(code2)[last] gt supply/2) + 8*(v(code3)[last] gt supply/2)
+echo "final_code = $&final_code"
+
 * clock and amplitude after lock
-meas tran tten trig v(clk) val=0.9 rise=1 td=16u targ v(clk) val=0.9 rise=11 td=16u
+* Every figure below is read over the last 2 us of the run.
+let tlate = tstop - 2u
+set tlate = "$&tlate"
+meas tran tten trig v(clk) val=0.9 rise=1 td=$tlate targ v(clk) val=0.9 rise=11 td=$tlate
 let clock_mhz = 10/tten/1e6
 echo "clock_mhz = $&clock_mhz"
 let vdiff = v(xdut.outp) - v(xdut.outn)
-meas tran amp_vppd pp vdiff from=16u to=18u
+meas tran amp_vppd pp vdiff from=$tlate to=$tstop
 
 * TIA output offset and summing-node level after lock
 * Each is a mean over exactly 19 clock periods, so the signal drops out. Over
 * a fixed 2 us the leftover part of a period read up to 5 mV of offset.
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 let sum_cm = (v(snsp) + v(snsn))/2
-meas tran tfirst when v(clk)=0.9 rise=1 td=16u
-meas tran tlast when v(clk)=0.9 rise=20 td=16u
+meas tran tfirst when v(clk)=0.9 rise=1 td=$tlate
+meas tran tlast when v(clk)=0.9 rise=20 td=$tlate
 meas tran out_offset avg vdiff from=$&tfirst to=$&tlast
 meas tran out_level avg out_cm from=$&tfirst to=$&tlast
 meas tran sum_level avg sum_cm from=$&tfirst to=$&tlast
@@ -119,7 +128,7 @@ echo "tia_offset_mv = $&tia_offset_mv"
 echo "sum_level_mv = $&sum_level_mv"
 
 * supply current after lock
-meas tran isup avg i(vsup) from=16u to=18u
+meas tran isup avg i(vsup) from=$tlate to=$tstop
 let idd_ma = -isup*1e3
 echo "idd_ma = $&idd_ma"
 

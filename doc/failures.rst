@@ -328,3 +328,27 @@ run of that copy, which is not kept.
     on the extracted core steps 1.72 to 1.78 dB from code 0 to 1 and 0.44 to 0.47 dB at the
     smallest step, falling at every code at tt, ss_cold and ff_hot. The tuning range is 12.12
     dB at ff_hot, its lowest, and the code-0 transimpedance 108.24 dBOhm at ss_cold.
+64. Offset after a code step at the swing's peak. With a 0.6 Vppd signal and every bit edge on
+    a peak of the output (tia_stepoffset, extracted core, no mismatch, 2026-12-23), the output
+    offset read 16 clocks after the steps of a sweep from code 0 to 15 and back reaches 208.8 mV
+    at tt and 228.0 mV at ss_cold, largest after the step from code 7 to 8. A unit switched in
+    comes from its output, where it holds no charge, while an active unit holds its capacitance
+    times the summing node less the output. At the peak that leaves the unit's capacitance
+    times the peak swing on the summing node, 80 fF times 0.15 V against 120 fF of feedback on
+    the step to code 8, about 200 mV differential. A unit switched out takes exactly its own
+    share and leaves none. The pseudo-resistors clear the offset over several us, far longer
+    than 16 clocks. A trial in the schematic parked each plate on its own servo node, which
+    lies at the summing node's DC level, for the dead time of a rising bit (a NOR of the bit's
+    inverse and its delayed copy, and a transmission gate from plate to servo node). With the
+    slow stage at l = 3 the worst offset at tt fell to 58.6 mV, and at l = 10 it rose to 118.3
+    mV (tia_stepoffset, schematic, tt, both peak signs for l = 3). A step with bits going out
+    and in drops the feedback for the whole dead time, so a longer window costs more than it
+    gains. The trial is not drawn and not in the product. Open, one attempt recorded.
+65. Start-up at Rm 100 kOhm. On the redrawn core (loop_start at rm = 100k over 27 us, extracted,
+    no mismatch, 2026-12-23) tt locks at 219.5 cycles at code 9 and ss_cold at 176.5 cycles at
+    code 6, both at 0.63 to 0.64 Vppd, but ff_hot is still stepping at code 13 when the run
+    ends. The even bank steps by 1.72 dB at most, so the clipped code-0 amplitude at ff_hot
+    needs about twelve steps of 16 clocks after arming near cycle 65, where the uneven bank of
+    the earlier drawing reached code 10 at 235.5 cycles. The output offset after lock reads
+    14.4 mV at tt and 22.5 mV at ss_cold, from the steps that land at an arbitrary phase (note
+    64). Open.

@@ -184,11 +184,23 @@ TIA core extracted. It was run on 2026-12-23 on the same commit as the crossings
 6.0 mV), the upper trip 0.621 to 0.654 Vppd (sigma 6.9 mV) and the ratio 1.360 to 1.417, and
 30 mV of input offset moved a trip by 0.42% at most.
 
-``loop_start`` gave figures in 94 of its 100 samples. Samples 32 to 38 stopped on signoff's time
+The ``loop_start`` half was run again on 2026-12-23 after the feedback block was redrawn
+(``signoff sim signoff/antler.toml loop_start --corner tt --samples 100 -j 5``, extracted core,
+the seeds of ``make mismatch``), and ``det_trip``, which holds no TIA, was not run again. All 100
+samples gave figures and all 100 locked, in 79.5 to 122.5 cycles (sample 16 the slowest), at
+0.526 to 0.654 Vppd (sample 7 the largest). The summing-node level stayed within -0.42 to +0.52
+mV. Five samples (18, 29, 67, 71 and 95) read 10.0 to 11.25 mV of output offset after lock
+against the 10 mV of ``tia_output_offset``, and the other 95 read 0.04 to 9.9 mV. The offset
+comes from code steps that land at an arbitrary phase of the swing (Design failures, note 64),
+and the misses stand in ``signoff/pending``. The run took 25,120 CPU seconds for its 101 runs,
+4.1 CPU minutes a run.
+
+The figures of the first run, on the earlier drawing, follow for comparison. ``loop_start``
+gave figures in 94 of its 100 samples. Samples 32 to 38 stopped on signoff's time
 limit while a clean-clone CI run shared the machine, and were not run again. Of the 94, 79 locked
 within the specification's 150 cycles (76.5 to 157.5 cycles for all that locked) at 0.467 to 0.662
 Vppd, one locked at 157.5 cycles, and 14 never locked. Those 14 ended at 0.650 to 0.695 Vppd with
 34.8 to 70.1 mV of output offset, the code hunting between 0 and 1 because that step exceeds the
 window's ratio on the drawn bank (Design failures, note 62). Three runs that locked read 10.2 to
 10.8 mV of output offset against 10. The summing-node level stayed within -0.5 to +3.4 mV in every
-run that locked. These misses stand in ``signoff/pending`` with the code-step rows.
+run that locked.
