@@ -271,8 +271,9 @@ The fourth round found the following faults, each measured on the extraction or 
        of its weight.
      - ``tia_ac`` rows ``tia_code_step_max`` and ``tia_code_monotonic`` at every corner on the
        extracted core, with every step printed, and the 100-sample start-up (``make
-       mismatch``). Open on the present drawing, with 3.04 dB and -0.20 dB at ff_hot and 14 of
-       94 samples unlocked (Sweeps outside CI, section 2)
+       mismatch``). Met on the redrawn core: steps of 0.44 to 1.78 dB, falling at every code at
+       every corner, and all 100 samples locked in 79.5 to 122.5 cycles (Sweeps outside CI,
+       section 2). The code-0 parasitic feedback is 6.6 fF a half
    * - R25
      - serious
      - The extracted drive lines of bit 0 couple 1.82 fF (on0) and 2.98 fF (onb0) into inp but
@@ -285,8 +286,11 @@ The fourth round found the following faults, each measured on the extraction or 
        cross the summing nodes at right angles or under a vss shield. Each bit edge puts under
        0.3 fC of differential charge on the feedback.
      - ``tia_codestep`` with a 0.6 Vppd signal and each bit edge up and down at the swing's
-       peak, differential offset 16 clocks later at most 10 mV at every corner (project row).
-       Figure to be run
+       peak, differential offset 16 clocks later at most 10 mV at every corner (project row
+       ``tia_code_step_offset``, bench ``tia_stepoffset``). The redrawn halves match to 0.03 fF
+       on every drive line. The row is open at 142 to 202 mV, because a change of Cf at the
+       peak moves the output's DC, which the servo clears over about 4.7 us (Design failures,
+       note 64)
    * - R26
      - serious
      - No run covered the low end of the motional-resistance range. At Rm 100 kOhm and tt the
@@ -296,7 +300,9 @@ The fourth round found the following faults, each measured on the extraction or 
      - ``loop_start`` takes the motional resistance and the run's length as parameters, with
        rows at Rm 100 kOhm.
      - ``loop_start`` rows at Rm 100 kOhm at every corner, lock inside the window within 250
-       cycles and output offset at most 10 mV after lock (project rows). Figures to be run
+       cycles and output offset at most 10 mV after lock (project rows). Open: tt locks at
+       219.5 and ss_cold at 176.5 cycles, ff_hot is still stepping at 27 us, and the offset
+       reads 14.4 to 48.5 mV (Design failures, note 65)
    * - R27
      - minor
      - At tt the loop settles at code 0 at 0.637 Vppd against an upper trip of 0.636 to

@@ -330,20 +330,22 @@ run of that copy, which is not kept.
     dB at ff_hot, its lowest, and the code-0 transimpedance 108.24 dBOhm at ss_cold.
 64. Offset after a code step at the swing's peak. With a 0.6 Vppd signal and every bit edge on
     a peak of the output (tia_stepoffset, extracted core, no mismatch, 2026-12-23), the output
-    offset read 16 clocks after the steps of a sweep from code 0 to 15 and back reaches 208.8 mV
-    at tt and 228.0 mV at ss_cold, largest after the step from code 7 to 8. A unit switched in
-    comes from its output, where it holds no charge, while an active unit holds its capacitance
-    times the summing node less the output. At the peak that leaves the unit's capacitance
-    times the peak swing on the summing node, 80 fF times 0.15 V against 120 fF of feedback on
-    the step to code 8, about 200 mV differential. A unit switched out takes exactly its own
-    share and leaves none. The pseudo-resistors clear the offset over several us, far longer
-    than 16 clocks. A trial in the schematic parked each plate on its own servo node, which
-    lies at the summing node's DC level, for the dead time of a rising bit (a NOR of the bit's
-    inverse and its delayed copy, and a transmission gate from plate to servo node). With the
-    slow stage at l = 3 the worst offset at tt fell to 58.6 mV, and at l = 10 it rose to 118.3
-    mV (tia_stepoffset, schematic, tt, both peak signs for l = 3). A step with bits going out
-    and in drops the feedback for the whole dead time, so a longer window costs more than it
-    gains. The trial is not drawn and not in the product. Open, one attempt recorded.
+    offset read 16 clocks after the steps of a sweep from code 0 to 15 and back reaches 168.7 mV
+    at tt, 201.5 mV at ss_cold and 142.3 mV at ff_hot, largest after the steps between codes 7
+    and 8 (clean-clone CI). The summing node integrates the input current, so a change of Cf at
+    the peak of the swing keeps the integrated charge and moves the output's DC by the peak
+    times the change of Cf over the new Cf. A unit switched out does this on its own. A unit
+    switched in from its output holds no charge and does it too, where a unit brought in
+    holding its capacitance times the summing node less the output would not. The
+    pseudo-resistors clear the offset with a time constant of about 4.7 us, far longer than 16
+    clocks. A trial in the schematic parked each plate on its own servo node, at the summing
+    node's DC level, for the dead time of a rising bit (a NOR of the bit's inverse and its
+    delayed copy, and a transmission gate from plate to servo node). With the slow stage at l =
+    3 the worst offset at tt fell from 147.4 to 58.6 mV, and at l = 10 it rose to 118.3 mV
+    (tia_stepoffset, schematic, tt), since a step with bits going out and in drops Cf for the
+    whole dead time. The units switched out still leave their share, so the row needs code
+    steps near the output's zero crossing or a much faster servo after each step. The trial is
+    not drawn and not in the product. Open, one attempt recorded.
 65. Start-up at Rm 100 kOhm. On the redrawn core (loop_start at rm = 100k over 27 us, extracted,
     no mismatch, 2026-12-23) tt locks at 219.5 cycles at code 9 and ss_cold at 176.5 cycles at
     code 6, both at 0.63 to 0.64 Vppd, but ff_hot is still stepping at code 13 when the run

@@ -12,66 +12,65 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 (`signoff run` on
-`signoff/tia.toml`, SIGNOFF PASS, and on `signoff/antler.toml`, SIGNOFF OPEN), with the TIA core
-simulated from its extracted layout and every other block from its schematic, over the corners
-tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the row asks for them. A worst
-figure names the corner and sample where it falls.
+The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 on commit bb740ed
+(`signoff run` on `signoff/tia.toml`, SIGNOFF PASS, and on `signoff/antler.toml`, SIGNOFF OPEN),
+with the TIA core simulated from its extracted layout and every other block from its schematic,
+over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the row asks
+for them. A worst figure names the corner and sample where it falls.
 
 | row | worst figure | where | bench | status |
 |---|---|---|---|---|
 | loop_oscillates_typical | 10.018 MHz | tt | loop_start | met |
-| loop_oscillates | 9.996 to 10.050 MHz | every corner, no mismatch | loop_start | met |
-| startup_lock_cycles | 110.5 cycles (79.5 to 110.5 over fifteen runs) | ss_cold sample 4 | loop_start | met |
-| startup_amplitude | 0.498 to 0.636 Vppd | ss_cold sample 1, tt sample 4 | loop_start | met |
+| loop_oscillates | 9.994 to 10.049 MHz | every corner, no mismatch | loop_start | met |
+| startup_lock_cycles | 120.5 cycles (91.5 to 120.5 over fifteen runs) | tt sample 3 | loop_start | met |
+| startup_amplitude | 0.519 to 0.655 Vppd | ff_hot sample 4 | loop_start | met |
 | supply_current | 0.552 mA, from the transient | tt, no mismatch | loop_start | met |
-| tia_transimpedance | 107.73 dBOhm, extracted | ss_cold | tia_ac | met |
-| tia_tuning_range | 11.95 dB, extracted | ff_hot | tia_ac | met |
+| tia_transimpedance | 108.24 dBOhm, extracted | ss_cold | tia_ac | met |
+| tia_tuning_range | 12.12 dB, extracted | ff_hot | tia_ac | met |
 | tia_input_noise | 0.172 pA/rtHz, extracted | ff_hot | tia_noise | met |
-| tia_thd | -48.9 dBc, extracted | ff_hot, code 0 | tia_thd | met |
-| tia_phase_margin | 77.0 deg, worst of 16 codes, extracted | ss_cold | tia_loop | met |
-| tia_cmfb_phase_margin | 56.8 deg, extracted | ff_hot | tia_loop | met |
+| tia_thd | -48.6 dBc, extracted | ff_hot, code 0 | tia_thd | met |
+| tia_phase_margin | 77.5 deg, worst of 16 codes, extracted | ss_cold | tia_loop | met |
+| tia_cmfb_phase_margin | 56.3 deg, extracted | ff_hot | tia_loop | met |
 | vref_phase_margin | 62.4 deg | ss_cold | vref_loop | met |
 | bias_startup_time | 0.39 us | ss_cold, -40 C | bias_start | met |
 | bias_startup_current | 7.44 uA | ss_cold, -40 C | bias_start | met |
-| loop_gain_code0 (project) | 6.21 | ss_cold | loop_open | met |
-| loop_phase_code0, loop_phase_code15 (project) | -9.0 and -5.8 deg | ss_cold | loop_open | met |
-| tia_output_offset (project) | 4.0 mV | tt sample 3 | loop_start | met |
-| summing_node_level (project) | -1.6 to +1.1 mV | ff_hot sample 1 | loop_start | met |
-| tia_servo_phase_margin (project) | 76.7 deg | tt | tia_loop | met |
-| tia_code_step_cm (project) | 11.6 mV | ff_hot | tia_codestep | met |
-| tia_code_step_max (project) | 3.04 dB against 2, extracted (schematic 1.84) | ff_hot | tia_ac | open |
-| tia_code_monotonic (project) | -0.20 dB against 0.1, extracted (schematic 0.46) | ff_hot | tia_ac | open |
+| loop_gain_code0 (project) | 6.49 | ss_cold | loop_open | met |
+| loop_phase_code0, loop_phase_code15 (project) | -10.3 and -6.8 deg | ss_cold | loop_open | met |
+| tia_output_offset (project) | 7.3 mV | ss_cold sample 3 | loop_start | met |
+| summing_node_level (project) | -0.9 to +0.2 mV | ff_hot sample 1 | loop_start | met |
+| tia_servo_phase_margin (project) | 76.4 deg | tt | tia_loop | met |
+| tia_code_step_cm (project) | 10.7 mV | ff_hot | tia_codestep | met |
+| tia_code_step_max (project) | 1.78 dB, extracted | ss_cold | tia_ac | met |
+| tia_code_monotonic (project) | 0.44 dB, extracted | ff_hot | tia_ac | met |
+| tia_code_step_offset (project) | 201.5 mV against 10, extracted (133 to 202 over six runs) | ss_cold, positive peak | tia_stepoffset | open |
+| startup_lock_cycles_rm100k (project) | 176.5 and 219.5 cycles at ss_cold and tt, no lock at ff_hot | ff_hot | loop_start at Rm 100 kOhm | open |
+| startup_amplitude_rm100k (project) | 0.631 to 0.638 Vppd | ss_cold | loop_start at Rm 100 kOhm | met |
+| tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 | ff_hot | loop_start at Rm 100 kOhm | open |
+| limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
+| cosim_lock_code, cosim_lock_clock (project) | code 2, 97.53 clocks | every corner | cosim_check | met |
 | detector window (project) | 0.453 to 0.648 Vppd, ratio 1.378 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | detector window, mismatch (project) | 0.459 to 0.650 Vppd, ratio 1.380 | tt, four samples | det_trip | met |
 | detector_offset_rejection (project) | 0.35% | ss_cold, -40 C, 1.62 V | det_trip | met |
 | noise_method_calibration (project) | within 0.0002% | every corner | tia_noise | met |
 
-The corner crossings and the 100-sample mismatch runs are recorded in `doc/sweeps.rst`. The
-clean-clone run took 13.6 minutes on 8 cores (101 CPU minutes). One `loop_start` run with the
-extracted TIA took 4.3 CPU minutes (`signoff sim` at tt, one core, under `/usr/bin/time`, on an
-otherwise idle machine).
+The rows at Rm 100 kOhm run without mismatch. The corner crossings and the 100-sample mismatch
+runs are recorded in `doc/sweeps.rst`. In the 100-sample start-up at tt on the redrawn core every
+sample locked, in 79.5 to 122.5 cycles, and five read 10.0 to 11.25 mV of output offset. The
+clean-clone run took 29.1 minutes on 8 cores (176 CPU minutes). One `loop_start` run with the
+extracted TIA took 3.7 CPU minutes at Rm 300 kOhm (`signoff sim` at tt, one core, under
+`/usr/bin/time`), and one at Rm 100 kOhm over 27 us took 5.6 to 6.8 CPU minutes over the three
+corners.
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
 
 The TIA core is drawn by `layout/tia_core.tcl` from the kit's device generators and signed off on
 its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an LVS match against
-`cells/tia_core.spice`. Its capacitance-only extraction replaces the schematic in
-`signoff/antler.toml`. The table compares the extracted core with its schematic at tt, from
-`signoff sim signoff/antler.toml BENCH --corner tt --samples 0` with and without `--schematic`,
-run on 2026-12-23.
-
-| figure | schematic | extracted | bench |
-|---|---|---|---|
-| zt_code0_dbohm | 111.25 | 109.00 | tia_ac |
-| tuning_db | 13.09 | 12.23 | tia_ac |
-| pm_min_deg | 83.1 | 80.4 | tia_loop |
-| cmfb_pm_min_deg | 48.8 | 62.5 | tia_loop |
-| servo_pm_min_deg | 73.0 | 76.7 | tia_loop |
-| gain_10mhz_code0 | 9.51 | 5.63 | tia_loop |
-
-The extracted core carries 10.7 fF of parasitic feedback a half at code 0, against the 8 fF the
-design allows, and its code steps are uneven (Design failures, note 62).
+`cells/tia_core.spice`. Each half's feedback bank is drawn apart from the device rows, one column
+of units a bit above a cluster of its own four switches, so no plate runs beside another plate,
+an output or a summing node. Its capacitance-only extraction replaces the schematic in
+`signoff/antler.toml`. In the extraction the code-0 parasitic feedback is 6.6 fF a half, against
+the 8 fF the design allows, and the halves match to 0.03 fF on every drive line (Design failures,
+note 63).
 
 ## 2. Use
 
