@@ -288,9 +288,10 @@ The fourth round found the following faults, each measured on the extraction or 
      - ``tia_codestep`` with a 0.6 Vppd signal and each bit edge up and down at the swing's
        peak, differential offset 16 clocks later at most 10 mV at every corner (project row
        ``tia_code_step_offset``, bench ``tia_stepoffset``). The redrawn halves match to 0.03 fF
-       on every drive line. The row is open at 142 to 202 mV, because a change of Cf at the
-       peak moves the output's DC, which the servo clears over about 4.7 us (Design failures,
-       note 64)
+       on every drive line. The row is open at 142 to 202 mV, because a unit switched out at
+       the peak takes its share of the swing off the summing node, which the servo clears
+       slowly at the upper codes. Three attempts did not meet it (Design failures, notes 64 and
+       66 to 68)
    * - R26
      - serious
      - No run covered the low end of the motional-resistance range. At Rm 100 kOhm and tt the
@@ -301,8 +302,10 @@ The fourth round found the following faults, each measured on the extraction or 
        rows at Rm 100 kOhm.
      - ``loop_start`` rows at Rm 100 kOhm at every corner, lock inside the window within 250
        cycles and output offset at most 10 mV after lock (project rows). Open: tt locks at
-       219.5 and ss_cold at 176.5 cycles, ff_hot is still stepping at 27 us, and the offset
-       reads 14.4 to 48.5 mV (Design failures, note 65)
+       219.5 and ss_cold at 176.5 cycles, ff_hot only at 283.5 cycles (34 us run), which one
+       code a check cannot bring under 266 with the specification's bank, and the offset reads
+       14.4 to 48.5 mV. Three attempts are recorded for each row (Design failures, notes 65, 68
+       and 69)
    * - R27
      - minor
      - At tt the loop settles at code 0 at 0.637 Vppd against an upper trip of 0.636 to

@@ -10,7 +10,8 @@ signoff/antler.toml loop_start` (and the benches named) with the drawn TIA core,
 four mismatch samples each, on 2026-12-23. Notes 59 to 61 quote a review pass's own single-thread
 schematic decks and then `signoff run signoff/antler.toml` in the work tree on 2026-12-23 (drawn
 TIA core). Note 62 quotes `signoff sim` runs of tia_ac and loop_start on 2026-12-23, each named
-in the note. Figures marked as from a copy of a bench come from a
+in the note. Notes 64 to 69 quote `signoff sim` runs of 2026-12-23 without mismatch, on the
+extracted core unless a note says schematic, and copies of the benches for the trials. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
 1. Bias supply sensitivity. The first beta multiplier moved 1.4% per 100 mV because of DIBL in the
@@ -334,18 +335,17 @@ run of that copy, which is not kept.
     at tt, 201.5 mV at ss_cold and 142.3 mV at ff_hot, largest after the steps between codes 7
     and 8 (clean-clone CI). The summing node integrates the input current, so a change of Cf at
     the peak of the swing keeps the integrated charge and moves the output's DC by the peak
-    times the change of Cf over the new Cf. A unit switched out does this on its own. A unit
-    switched in from its output holds no charge and does it too, where a unit brought in
-    holding its capacitance times the summing node less the output would not. The
-    pseudo-resistors clear the offset with a time constant of about 4.7 us, far longer than 16
-    clocks. A trial in the schematic parked each plate on its own servo node, at the summing
+    times the change of Cf over the new Cf. A unit switched out does this on its own (note 66
+    separates the two directions). The pseudo-resistors clear the offset far more slowly than
+    16 clocks at the upper codes. A trial in the schematic parked each plate on its own servo node, at the summing
     node's DC level, for the dead time of a rising bit (a NOR of the bit's inverse and its
     delayed copy, and a transmission gate from plate to servo node). With the slow stage at l =
     3 the worst offset at tt fell from 147.4 to 58.6 mV, and at l = 10 it rose to 118.3 mV
     (tia_stepoffset, schematic, tt), since a step with bits going out and in drops Cf for the
     whole dead time. The units switched out still leave their share, so the row needs code
     steps near the output's zero crossing or a much faster servo after each step. The trial is
-    not drawn and not in the product. Open, one attempt recorded.
+    not drawn and not in the product. Notes 67 and 68 record the second and third attempts.
+    Open.
 65. Start-up at Rm 100 kOhm. On the redrawn core (loop_start at rm = 100k over 27 us, extracted,
     no mismatch, 2026-12-23) tt locks at 219.5 cycles at code 9 and ss_cold at 176.5 cycles at
     code 6, both at 0.63 to 0.64 Vppd, but ff_hot is still stepping at code 13 when the run
@@ -353,4 +353,45 @@ run of that copy, which is not kept.
     needs about twelve steps of 16 clocks after arming near cycle 65, where the uneven bank of
     the earlier drawing reached code 10 at 235.5 cycles. The output offset after lock reads
     14.4 mV at tt and 22.5 mV at ss_cold, from the steps that land at an arbitrary phase (note
-    64). Open.
+    64). Run over 34 us (extracted, ff_hot), the loop locks at 283.5 cycles at code 13, at
+    0.604 Vppd, with 10.0 mV of output offset. The schematic over 34 us locks at 315.5 cycles at
+    code 15. Each check moves the code by one, so with arming near cycle 42 at the earliest
+    (the 1 us ramp and the 32-clock idle) and two in-window checks, k steps lock no sooner than
+    cycle 42 + 16 (k + 2). Code 0 at Rm 100 kOhm and cap low needs Cf raised about 3.8 times to
+    bring 2.4 Vppd under 0.635, which is 12 units of 8.2 fF even with no parasitic feedback, so
+    ff_hot cannot lock before cycle 266 with the bank and step sequence of the specification.
+    The uneven bank of the first drawing reached code 10 at 235.5 cycles only because its steps
+    were larger than tia_code_step_max allows, and the precharge trial of note 64 leaves the
+    lock cycles unchanged (note 69). Open, with three attempts recorded.
+66. One bit at a time, at the peak. A copy of tia_stepoffset stepped 0, 1, 0, 8, 0 every 3 us
+    at the swing's peak, with the servo nodes saved (schematic, tt). The output offset averaged
+    over each period reads -12 mV after bit 0 or bit 3 is switched in, whatever its size, and
+    -73 mV after bit 0 and -565 mV after bit 3 is switched out, against -64 and -515 mV from
+    the peak times the unit over the new Cf. So a unit switched in from its output is clean
+    within a few fC, and a unit switched out leaves its share of the swing. At code 0 the servo
+    brings -565 mV back to -99 mV within 1.2 us, but its rate falls as Cf grows, so at codes 8
+    and up the offsets of a sweep add up. A unit that hangs from its output cannot leave the
+    summing node without taking its charge, so a switch-out is clean only at the output's zero
+    crossing, or with a bank whose units switch on their output side first.
+67. Code retimed to the output crossing (second attempt on tia_code_step_offset). A copy of
+    tia_stepoffset passed each bit through a sky130_fd_sc_hd__dfxtp_1 clocked by a second
+    slicer on the TIA outputs, so that every bit changes at a rising zero crossing, with the
+    envelope ramp moved to that crossing (schematic, tt). The slicer's edge trails the crossing
+    by 2.4 to 2.8 ns, 10 degrees at 10 MHz, which leaves about a fifth of each switch-out's
+    charge. The worst offset read 113.1 mV with positive peaks, and with negative peaks the
+    stimulus missed its swing window (0.50 to 0.72 Vppd) because retimed bits pulsed for half a
+    period away from their steps. The trial is not pursued without an edge placed ahead of
+    the crossing.
+68. Faster servo (third attempt on tia_code_step_offset). Twice the pseudo-resistors' W/L
+    (w = 1.68, l = 1, about half of the 25 to 80 MOhm over the corners) read 151.1
+    mV worst against 147.4 mV (tia_stepoffset, schematic, tt), with the input noise at 0.129
+    pA/rtHz (tia_noise, schematic, tt). At Rm 100 kOhm the output offset after lock read 12.4
+    mV against 10.3 mV for the unchanged schematic (loop_start at tt over 27 us). The steps'
+    own charge sets the figure, so the servo's resistance is not the lever. Not kept.
+69. Precharge in the loop at Rm 100 kOhm. Note 64's precharge trial (slow stage l = 3) run in
+    loop_start at Rm 100 kOhm (schematic) read 2.8 mV of output offset after lock at tt over
+    27 us (10.3 mV unchanged), 10.9 mV at ss_cold over 34 us (11.9 mV unchanged) and 4.8 mV at
+    ff_hot over 34 us (3.1 mV unchanged), with lock cycles equal to the unchanged schematic at
+    each corner. At ss_cold the offset is still 11 mV 12 us after lock, so it is not a step's
+    residue, and its cause is not found. The trial is not drawn. tia_output_offset_rm100k
+    stays open with three attempts recorded (notes 68, 69 and the 34 us run of note 65).

@@ -720,9 +720,9 @@ foreach cap $singles {
 # ----------------------------------------------------------------------------
 # A capacitor's own spine runs only to the nearest track of its net. A net on
 # more than one track gets one more spine, placed at the middle of its stubs
-# and moved sideways until it clears every other spine. Plate and summing-node
-# spines from the arrays then stop in the top channels instead of running side
-# by side down through the bank rows.
+# and moved sideways until it clears every other spine. The feedback blocks
+# add their gate, strap and rail spines here, but never a plate, which each
+# block joins inside its own cluster.
 proc clear {net x y1 y2} {
     global taken quiet
     foreach span $taken {

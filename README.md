@@ -43,7 +43,7 @@ for them. A worst figure names the corner and sample where it falls.
 | tia_code_step_max (project) | 1.78 dB, extracted | ss_cold | tia_ac | met |
 | tia_code_monotonic (project) | 0.44 dB, extracted | ff_hot | tia_ac | met |
 | tia_code_step_offset (project) | 201.5 mV against 10, extracted (133 to 202 over six runs) | ss_cold, positive peak | tia_stepoffset | open |
-| startup_lock_cycles_rm100k (project) | 176.5 and 219.5 cycles at ss_cold and tt, no lock at ff_hot | ff_hot | loop_start at Rm 100 kOhm | open |
+| startup_lock_cycles_rm100k (project) | 176.5 and 219.5 cycles at ss_cold and tt, no lock at ff_hot within 27 us (283.5 cycles over 34 us, `signoff sim`) | ff_hot | loop_start at Rm 100 kOhm | open |
 | startup_amplitude_rm100k (project) | 0.631 to 0.638 Vppd | ss_cold | loop_start at Rm 100 kOhm | met |
 | tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 | ff_hot | loop_start at Rm 100 kOhm | open |
 | limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
@@ -61,7 +61,10 @@ extracted TIA took 3.7 CPU minutes at Rm 300 kOhm (`signoff sim` at tt, one core
 `/usr/bin/time`), and one at Rm 100 kOhm over 27 us took 5.6 to 6.8 CPU minutes over the three
 corners.
 
-Every row that is not met, and every part not yet built, is listed in `signoff/pending`.
+Every row that is not met, and every part not yet built, is listed in `signoff/pending`. The
+three open rows at the bottom of the table each have three recorded attempts in Design failures
+(notes 64 to 69). At ff_hot and Rm 100 kOhm the calibrator needs at least twelve steps of one
+code each, so that lock cannot come before cycle 266 with the specification's bank and sequence.
 
 The TIA core is drawn by `layout/tia_core.tcl` from the kit's device generators and signed off on
 its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an LVS match against
