@@ -4,8 +4,8 @@
 .include ../cells/antler_sustain.spice
 .include models/bvd_resonator.spice
 .include models/flop_load.spice
-.param vdd=1.8 gprobe=1u fhp=1meg rm=300k tstop=18u
-.csparam supply={vdd} fhp={fhp} tstop={tstop}
+.param vdd=1.8 gprobe=1u fhp=1meg rm=300k tstop=18u dump=0
+.csparam supply={vdd} fhp={fhp} tstop={tstop} dump={dump}
 
 * ----------------------------------------------------------------------------
 * Supply, 1 us ramp
@@ -131,6 +131,11 @@ echo "sum_level_mv = $&sum_level_mv"
 meas tran isup avg i(vsup) from=$tlate to=$tstop
 let idd_ma = -isup*1e3
 echo "idd_ma = $&idd_ma"
+
+* waveform for the datasheet's start-up plot, only when asked (dump=1)
+if dump > 0
+  wrdata startup.txt vdiff v(code0) v(code1) v(code2) v(code3) v(locked)
+end
 
 * run statistics
 rusage traniter tranpoints accept rejected

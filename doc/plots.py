@@ -1,0 +1,139 @@
+# ----------------------------------------------------------------------------
+# plots.py    Datasheet plots from named sign-off runs
+# ----------------------------------------------------------------------------
+"""Run the benches behind each datasheet plot and draw it into doc/.
+
+Every plot names, in its title, the bench and corner that made it. The runs go
+to build/plots/, and nothing from them but the PNGs is kept.
+
+    python3 doc/plots.py [--only NAME ...]
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "plots"
+CONFIG = "signoff/antler.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def simulate(bench, corner, at=()):
+    out = RUNS / f"{bench}.{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "--out", str(out), "-j", "1"]
+    for item in at:
+        command += ["--at", item]
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    if not logs:
+        raise RuntimeError(f"{bench} at {corner} left no run.log under {out}")
+    return logs[0].parent
+
+
+def figure(log_text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.MULTILINE)
+    if match is None:
+        raise ValueError(f"no '{name} = ' line in the run log")
+    return float(match.group(1))
+
+
+def transimpedance_by_code(log_text):
+    """Code 0's transimpedance less the running sum of the printed steps."""
+    zt = [figure(log_text, "zt_code0_dbohm")]
+    for code in range(1, 16):
+        zt.append(zt[-1] - figure(log_text, f"step_db_{code}"))
+    return np.array(zt)
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+def plot_transimpedance(plt):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        run = simulate("tia_ac", corner)
+        zt = transimpedance_by_code((run / "run.log").read_text())
+        ax.plot(range(16), zt, marker="o", markersize=3, label=corner)
+    ax.set_xlabel("code")
+    ax.set_ylabel("transimpedance per half (dBOhm)")
+    ax.set_title("tia_ac, extracted TIA, 10 MHz", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "transimpedance.png", dpi=90)
+
+
+def plot_startup(plt):
+    run = simulate("loop_start", "tt", at=["dump=1"])
+    data = np.loadtxt(run / "startup.txt")
+    time = data[:, 0] * 1e6
+    vdiff = data[:, 1]
+    bits = data[:, 3:12:2] > 0.9
+    code = bits[:, 0] + 2 * bits[:, 1] + 4 * bits[:, 2] + 8 * bits[:, 3]
+    locked = bits[:, 4]
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True,
+                                      gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(time, vdiff, linewidth=0.3)
+    top.set_ylabel("TIA output (V, differential)")
+    top.set_title("loop_start, tt, Rm 300 kOhm, Q 20, extracted TIA", fontsize=9)
+    top.grid(alpha=0.3)
+    bottom.step(time, code, where="post", label="code")
+    bottom.step(time, locked, where="post", label="locked")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=8, loc="upper left")
+    bottom.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "startup.png", dpi=90)
+
+
+def plot_layout(plt):
+    import klayout.lay as lay
+
+    gds = ROOT / "build" / "layout" / "tia_core.gds"
+    if not gds.exists():
+        raise RuntimeError(f"{gds} is missing; run make layout first")
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    layers = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    view.load_layer_props(str(layers))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(ROOT / "doc" / "tia_layout.png"), 900, 600)
+
+
+PLOTS = {
+    "transimpedance": plot_transimpedance,
+    "startup": plot_startup,
+    "layout": plot_layout,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS))
+    args = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    RUNS.mkdir(parents=True, exist_ok=True)
+    for name in args.only or PLOTS:
+        PLOTS[name](plt)
+        print(f"doc/{'tia_layout' if name == 'layout' else name}.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
