@@ -14,6 +14,7 @@ module calibrator_cosim (
     .rst_n  (in[1]),
     .below  (in[2]),
     .above  (in[3]),
+    .settle (4'd0),
     .code   (out[3:0]),
     .locked (out[4]),
     .fail   (out[5])
