@@ -8,7 +8,7 @@ COSIM  := build/cosim/calibrator_cosim.vvp
 LAYOUT := build/layout/tia_core.gds
 MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout loop test crossings mismatch clean
+.PHONY: all layout loop test crossings mismatch clean plots
 
 all: $(COSIM) $(LAYOUT)
 
@@ -53,6 +53,10 @@ mismatch: $(COSIM) $(LAYOUT)
 	  --out build/mismatch/det_trip > build/mismatch/det_trip.txt 2>&1
 	signoff sim signoff/antler.toml loop_start --corner tt --samples 100 \
 	  --out build/mismatch/loop_start > build/mismatch/loop_start.txt 2>&1
+
+# Datasheet plots into doc/, from runs under build/plots (outside CI)
+plots: $(COSIM) $(LAYOUT)
+	python3 doc/plots.py
 
 # Unit tests, then both sign-off runs
 test: $(COSIM) $(LAYOUT)

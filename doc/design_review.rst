@@ -83,15 +83,16 @@ The first round found the following faults in the plan.
      - At Q = 10,000 the envelope needs about 11,000 clocks to reach the lower trip, but a
        1,024-clock timeout flagged fail first and froze code 0.
      - Start-up timeout of 65,536 clocks. The model reports time to threshold against Q.
-     - ``logic/calibrator.sv`` has the 65,536-clock timeout; ``calibrator_sim`` case, not built
-       yet
+     - ``logic/calibrator.sv`` has the 65,536-clock timeout. ``calibrator_sim`` case at Q =
+       10,000 (settle 11) arms and locks at code 2, and below stuck high fails at clock 65,536
    * - R7
      - serious
      - A reset while the loop oscillates leaves below low, so an edge-armed calibrator never
        checks. A glitch on below while the bias settles arms the checks early.
      - Idle 32 clocks after reset. Synchronisers reset to below = 1. Arm on the level (below
        low on two clocks). Fail judged only at checks and by the timeout.
-     - ``logic/calibrator.sv`` and ``loop_start`` at tt; ``calibrator_sim`` cases, not built yet
+     - ``loop_start`` at every corner, and the ``calibrator_sim`` cases of a below glitch
+       during the idle and of a reset while oscillating, both of which lock
    * - R8
      - minor
      - The two comparators shared one 10 uA bias output and split it about 53/47.
@@ -162,16 +163,16 @@ measured. Sections 6 and 7 say how the repairs were built and what is still open
        the window and lock at code 0, which settles at 0.80 Vppd.
      - A settle input that doubles the check interval up to 16,384 clocks. The model judges
        lock on the settled amplitude.
-     - The calibrator has no settle input yet. It comes with the calibrator's revision, which
-       is not built, as are the ``calibrator_sim`` case at Q = 10,000 and ``lock_range``
+     - ``calibrator_sim`` at Q = 10,000 locks at code 2 with settle 11, and the same case with
+       settle 0 is kept to show the lock at code 0 at 0.464 Vppd. ``lock_range`` is not built
+       yet
    * - R15
      - serious
      - A comparator chattering near a threshold is missed or seen at every check by the phase
        of one clock.
      - Each flag judged over the second half of its interval.
-     - The calibrator does not have this rule yet and still samples each flag on one clock of
-       the interval. The rule comes with the calibrator's revision, which is not built, as
-       are the ``calibrator_sim`` chatter cases
+     - ``calibrator_sim`` cases with above and below toggling every clock and every 8 clocks,
+       in both phases against the checks
    * - R16
      - minor
      - The TIA's nfet cascodes differed between halves (w = 10 against w = 4).
@@ -218,8 +219,8 @@ The third round recomputed the revised plan by hand.
        at code 0, and the effective window is narrower than a code step.
      - Above counts on any clock of the half-interval, below only on every clock. A reversing
        step flags fail.
-     - The calibrator does not have these rules yet. They come with the calibrator's
-       revision, which is not built, as are the ``calibrator_sim`` cases
+     - ``calibrator_sim`` cases: a chattering below at code 0 locks, and a sequence
+       straddling the window fails at its second check
    * - R21
      - minor
      - Both outputs' parked plates load the reference with 363 fF at cap high, so a 3 pF bypass
@@ -313,9 +314,8 @@ The fourth round found the following faults, each measured on the extraction or 
        which the calibrator samples it.
      - The calibrator's flag rules of R15 and R20. With every step under 2 dB either outcome
        locks inside the window.
-     - The calibrator does not have those rules yet. They come with the calibrator's revision,
-       which is not built, as are the ``calibrator_sim`` chatter cases. ``loop_start`` at every
-       corner and sample locks at 0.498 to 0.636 Vppd
+     - ``calibrator_sim`` chatter cases. ``loop_start`` at every corner and sample locks at
+       0.498 to 0.636 Vppd
    * - R28
      - minor
      - ``limiter_drive`` ran under no row, so R1's cover gave no figure. ``loop_open``'s source

@@ -395,3 +395,7 @@ run of that copy, which is not kept.
     each corner. At ss_cold the offset is still 11 mV 12 us after lock, so it is not a step's
     residue, and its cause is not found. The trial is not drawn. tia_output_offset_rm100k
     stays open with three attempts recorded (notes 68, 69 and the 34 us run of note 65).
+70. Calibrator testbench in Icarus. A case statement on a string compared wrongly in Icarus 13
+    (vvp reported an operand width mismatch), and $isunknown read every clock as unknown. The
+    testbench uses an if chain with == and the test (^vector) !== 1'bx instead
+    (calibrator_sim, 2026-12-23).

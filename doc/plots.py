@@ -6,7 +6,7 @@
 Every plot names, in its title, the bench and corner that made it. The runs go
 to build/plots/, and nothing from them but the PNGs is kept.
 
-    python3 doc/plots.py [--only NAME ...]
+    python3 doc/plots.py [--only NAME ...] [--reuse]
 """
 
 import argparse
@@ -27,8 +27,13 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+REUSE = False
+
+
 def simulate(bench, corner, at=()):
     out = RUNS / f"{bench}.{corner}"
+    if REUSE and sorted((out / "spec" / bench).glob("*/run.log")):
+        return sorted((out / "spec" / bench).glob("*/run.log"))[0].parent
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str(out), "-j", "1"]
     for item in at:
@@ -122,7 +127,10 @@ PLOTS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS))
+    parser.add_argument("--reuse", action="store_true", help="read runs left in build/plots")
     args = parser.parse_args(argv)
+    global REUSE
+    REUSE = args.reuse
 
     import matplotlib
     matplotlib.use("Agg")

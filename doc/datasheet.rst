@@ -1,0 +1,237 @@
+antler-sustain datasheet
+========================
+
+1. Description
+--------------
+
+antler-sustain is the sustaining amplifier of a 10 MHz MEMS-referenced clock in SKY130, for 1.62 to
+1.98 V and -40 to 85 C. The resonator's two halves are read by a fully differential
+capacitive-feedback TIA and driven in antiphase by a two-stage limiter, so the resonator's
+feedthrough cancels to the halves' matching. The TIA's feedback is a fixed 40 fF plus a binary bank
+of 10, 20, 40 and 80 fF a half, set by a 4-bit code, with code 0 giving the most gain. The limiter
+fixes the drive swing and an RC network between its stages turns the loop phase to zero at
+resonance, so the TIA amplitude is the drive times Zf over Rm and follows the code. A full-wave peak
+detector and two comparators report whether that amplitude lies below, inside or above a window of
+0.46 to 0.635 Vpp differential, and a start-up calibrator in SystemVerilog steps the code once after
+power-up and locks. A slicer turns the limiter output into the CMOS clock at four flip-flop clock
+pins. A beta-multiplier reference biases every block.
+
+::
+
+    resonator -> tia -> limiter -> slicer -> clk (4 x sky130_fd_sc_hd__dfxtp_1)
+         ^                 |
+         +---- drvp/drvn --+      tia -> peakdet -> 2 comparators -> calibrator -> code
+
+2. Pins
+-------
+
+The analog macro (`cells/antler_sustain.spice`) has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - pin
+     - direction
+     - function
+   * - snsp, snsn
+     - in
+     - resonator sense ports, the TIA's summing nodes
+   * - drvp, drvn
+     - out
+     - resonator drive, antiphase, about 0.7 Vpp differential
+   * - code0 to code3
+     - in
+     - TIA gain code from the calibrator, CMOS levels
+   * - below, above
+     - out
+     - window comparator flags, CMOS levels
+   * - clk
+     - out
+     - 10 MHz CMOS clock, sized for four dfxtp_1 clock pins and 10 fF of wire
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+The calibrator (`logic/calibrator.sv`) is synthesised with the SoC's logic and has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - 10 MHz clock from the SoC, asynchronous to the oscillator
+   * - rst_n
+     - in
+     - active-low reset, released at the end of the supply ramp
+   * - below, above
+     - in
+     - detector flags, synchronised inside by two flip-flops each
+   * - settle[3:0]
+     - in
+     - check interval select (section 5), static
+   * - code[3:0]
+     - out
+     - TIA gain code, 0 after reset
+   * - locked
+     - out
+     - asserted after two in-window checks in a row, held until reset
+   * - fail
+     - out
+     - asserted on a failed calibration (section 5), held until reset
+
+3. Operating conditions
+-----------------------
+
+The figures of section 4 hold over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - parameter
+     - range
+     - corners simulated
+   * - supply
+     - 1.62 to 1.98 V
+     - 1.62 V (ss_cold), 1.8 V (tt), 1.98 V (ff_hot)
+   * - temperature
+     - -40 to 85 C
+     - -40 C (ss_cold), 27 C (tt), 85 C (ff_hot)
+   * - resonator motional resistance
+     - 100 to 300 kOhm
+     - 300 kOhm, and 100 kOhm for the project's own rows
+   * - resonator quality factor
+     - 20 to 10,000
+     - 20 on transistors, up to 10,000 in the calibrator's testbench
+   * - feedthrough per half
+     - 30 fF, halves matched to 2%
+     -
+   * - calibrator clock
+     - 10 MHz
+     -
+
+4. Electrical characteristics
+-----------------------------
+
+The table gives each row's worst figure at each corner. Where a row is bounded on both sides, the
+range over its runs is given. Rows with mismatch take four fixed-seed samples. The TIA core is
+simulated from its capacitance-only extraction, and the other blocks from their schematics.
+
+.. include:: datasheet_figures.rst
+
+The calibrator's own rows come from `signoff sim` runs of 2026-12-23 on the revised logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - calibrator_bench
+     - 0 failures
+     - 0 failures in 24 cases
+     - logic, calibrator_sim
+   * - calibrator_bench_checks
+     - at least 1
+     - 437,080 comparisons
+     - logic, calibrator_sim
+   * - calibrator_reset
+     - 0 unknown bits
+     - 0 unknown bits over 210 checks
+     - logic, calibrator_reset
+   * - calibrator_routed
+     - 0 violations
+     - 0
+     - OpenROAD flow
+   * - calibrator_setup_slack, calibrator_hold_slack
+     - at least 0 ns
+     - 77.5 ns and 0.160 ns, worst of slow and fast with a 5% derate
+     - OpenROAD flow
+
+Three project rows are not met and are listed as such in the sign-off. A code step at the peak of
+the swing leaves up to 202 mV of output offset 16 clocks later (tia_code_step_offset, against 10
+mV), because a unit switched out takes its share of the swing off the summing node. At Rm 100 kOhm
+the loop locks at ff_hot only after 283.5 cycles (against 250), since the calibrator moves the code
+by one a check and ff_hot needs at least twelve steps there, and the output offset after lock reads
+up to 48.5 mV. None of them moves the clock's frequency or the drive, because the limiter is
+AC-coupled and the detector reads the mean of the two half-wave peaks.
+
+5. Calibration
+--------------
+
+After reset the code is 0 and the calibrator idles 32 clocks while the bias and detector settle. It
+arms when below reads low on two consecutive clocks, then waits one interval and checks at the end
+of every interval. A check above the window raises the code by one, one below lowers it, and the
+second in-window check in a row asserts locked. Above counts if it was set on any clock of the
+interval's second half, and below only if it was set on every one of them, so a comparator that
+chatters near a threshold is judged alike at every check. Fail is asserted above the window at code
+15, below it at code 0, with both flags at once, on a check that reverses the previous step, or when
+the calibrator has not armed 65,536 clocks after reset. Code, locked and fail then hold until reset.
+
+The interval follows the settle input, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - settle
+     - interval (clocks)
+     - use
+   * - 0
+     - 16
+     - default, Q up to a few tens (verified at Q 20 on transistors)
+   * - n (1 to 9)
+     - 16 x 2^n
+     - a resonator settles in about 5 Q / pi clocks, so choose the first interval above that
+   * - 10 to 15
+     - 16,384
+     - Q 10,000 (locks at code 2 on the settled amplitude in calibrator_sim)
+
+With settle 0 and Q 10,000 the calibrator locks at code 0 while the envelope is still rising
+through the window (0.464 Vppd at the check), and code 0 later settles at 0.80 Vppd. A resonator of
+high Q therefore needs its settle set by the SoC.
+
+6. Start-up
+-----------
+
+From a 1 us supply ramp at Rm 300 kOhm and Q 20 the loop oscillates and locks in 91.5 to 120.5
+cycles over the three corners and four mismatch samples each, at 0.519 to 0.655 Vppd, against 150
+cycles and 0.4 to 0.7 Vppd. Over 100 mismatch samples at tt every sample locked, in 79.5 to 122.5
+cycles (Sweeps outside CI, section 2). The figure below shows the TIA output and the code at tt.
+
+.. image:: startup.png
+
+The transimpedance falls by 0.44 to 1.78 dB a code at every corner, as the following figure shows.
+
+.. image:: transimpedance.png
+
+7. Layout
+---------
+
+The TIA core (folded cascode, CMFB, feedback bank with its switches, pseudo-resistors and servo) is
+drawn by `layout/tia_core.tcl` from the kit's device generators, 142.6 by 559.2 um. It is DRC clean
+in KLayout and Magic and matches its schematic in netgen. Each half's feedback bank is drawn apart
+from the device rows, one column of units a bit above a cluster of its own four switches, and the
+halves are mirror images line for line. The code-0 parasitic feedback is 6.6 fF a half. The other
+blocks are not drawn.
+
+.. image:: tia_layout.png
+
+8. Phase noise and Allan deviation
+----------------------------------
+
+The model's phase-noise and Allan-deviation estimate is not yet part of this datasheet.
+
+9. Plots
+--------
+
+The PNGs of this datasheet are drawn by `doc/plots.py`, which runs the benches it names with
+`signoff sim` at the corners in each plot's title (tt, Rm 300 kOhm for the start-up) and keeps only
+the images.
