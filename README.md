@@ -48,6 +48,9 @@ for them. A worst figure names the corner and sample where it falls.
 | tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 | ff_hot | loop_start at Rm 100 kOhm | open |
 | limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
 | cosim_lock_code, cosim_lock_clock (project) | code 2, 97.53 clocks | every corner | cosim_check | met |
+| calibrator_bench, calibrator_bench_checks | 0 failures in 24 cases, 437,080 comparisons | no corner (`signoff sim`, revised logic) | calibrator_sim | met |
+| calibrator_reset | 0 unknown output bits over 210 checks | no corner (`signoff sim`, revised logic) | calibrator_reset | met |
+| calibrator_routed, calibrator_setup_slack, calibrator_hold_slack | 0 violations, 77.5 ns and 0.160 ns | slow and fast with a 5% derate (`signoff sim`, revised logic) | calibrator_flow | met |
 | detector window (project) | 0.453 to 0.648 Vppd, ratio 1.378 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | detector window, mismatch (project) | 0.459 to 0.650 Vppd, ratio 1.380 | tt, four samples | det_trip | met |
 | detector_offset_rejection (project) | 0.35% | ss_cold, -40 C, 1.62 V | det_trip | met |
