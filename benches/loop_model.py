@@ -41,20 +41,21 @@ def main():
     # ------------------------------------------------------------------------
     # Block runs at this corner
     # ------------------------------------------------------------------------
-    amp_tia = tia.Tia.from_figures(run("tia_code.sp", tia.figure_names()))
-    amp_lim = limiter.Limiter.from_run(run("limiter_df.sp", limiter.figure_names()), workdir)
-    loop = Loop(amp_tia, amp_lim)
+    tia_model = tia.Tia.from_figures(run("tia_code.sp", tia.figure_names()))
+    limiter_model = limiter.Limiter.from_run(run("limiter_df.sp", limiter.figure_names()), workdir)
+    loop = Loop(tia_model, limiter_model)
 
-    figure("zt_code0_dbohm", amp_tia.db_ohm(0))
-    figure("zt_code15_dbohm", amp_tia.db_ohm(15))
-    figure("tia_phase_code0_deg", amp_tia.phase_deg(0))
-    figure("limiter_gain", abs(amp_lim.gain))
-    figure("limiter_phase_deg", amp_lim.phase_deg())
-    figure("rc_gain", abs(amp_lim.rc))
-    figure("rc_phase_deg", amp_lim.rc_phase_deg())
-    figure("limiter_rout_kohm", amp_lim.output_impedance.real / 1e3)
-    figure("drive_vppd", amp_lim.drive_vppd(0.6))
-    figure("drive_cm_ratio", abs(amp_lim.drive_common_mode()))
+    figure("zt_code0_dbohm", tia_model.db_ohm(0))
+    figure("zt_code15_dbohm", tia_model.db_ohm(15))
+    figure("tia_phase_code0_deg", tia_model.phase_deg(0))
+    figure("limiter_gain", abs(limiter_model.gain))
+    figure("limiter_phase_deg", limiter_model.phase_deg())
+    figure("stage1_gain", abs(limiter_model.stage1))
+    figure("rc_gain", abs(limiter_model.rc))
+    figure("rc_phase_deg", limiter_model.rc_phase_deg())
+    figure("limiter_rout_kohm", limiter_model.output_impedance.real / 1e3)
+    figure("drive_vppd", limiter_model.drive_vppd(0.6))
+    figure("drive_cm_ratio", abs(limiter_model.drive_common_mode()))
 
     # ------------------------------------------------------------------------
     # Agreement with the transistor chain
@@ -104,18 +105,24 @@ def main():
     # Feedthrough and noise
     # ------------------------------------------------------------------------
     resonator = Resonator(300e3, Q_LOW)
-    figure("feedthrough_db", resonator.feedthrough_db(F0, amp_lim.drive_common_mode()))
+    figure("feedthrough_db", resonator.feedthrough_db(F0, limiter_model.drive_common_mode()))
 
     locked = cases[Q_LOW, RM_SWEEP[-1]]
-    carrier = locked["settled_vppd"] / (2 * amp_tia.magnitude(locked["code"])) / np.sqrt(2)
-    density = np.hypot(amp_tia.noise_a_rthz, noise.motional_noise(300e3, temp_c))
+    carrier = locked["settled_vppd"] / (2 * tia_model.magnitude(locked["code"])) / np.sqrt(2)
+    density = np.hypot(tia_model.noise_a_rthz, noise.motional_noise(300e3, temp_c))
     floor = noise.phase_floor(density, carrier)
     figure("noise_in_pa_rthz", 1e12 * density)
     for q in (Q_LOW, Q_HIGH):
-        q_loaded = q * 300e3 / (300e3 + amp_lim.output_impedance.real)
-        figure(f"phase_noise_1khz_q{q}_dbc", noise.phase_noise_dbc(OFFSET, floor, F0, q_loaded))
+        q_loaded = q * 300e3 / (300e3 + limiter_model.output_impedance.real)
+        figure(f"phase_noise_estimate_1khz_q{q}_dbc",
+               noise.phase_noise_dbc(OFFSET, floor, F0, q_loaded))
         h0 = noise.white_fm_level(floor, q_loaded)
-        figure(f"allan_1s_q{q}", noise.allan_deviation(lambda f: h0 * np.ones_like(f), TAU))
+        figure(f"allan_estimate_1s_q{q}", noise.allan_deviation(lambda f: h0 * np.ones_like(f), TAU))
+    print("loop_model: the phase noise and Allan deviation are estimates from .noise at 10 MHz "
+          "in Leeson's form. They count the TIA's input-referred noise and the motional "
+          "resistors' thermal noise, and leave out the limiter, the detector, the bias and any "
+          "upconverted flicker noise. The Allan deviation counts the white frequency noise alone.",
+          flush=True)
 
 
 if __name__ == "__main__":

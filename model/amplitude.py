@@ -9,6 +9,8 @@ import numpy as np
 from .loop import C_WIRE, pulling
 from .resonator import F0, Resonator
 
+# The detector's trips are taken at their design values, which det_trip holds
+# within 5% at every corner, and the detector itself as ideal.
 DETECTOR_WINDOW = (0.46, 0.635)
 LOCK_WINDOW = (0.4, 0.7)
 START_VPPD = 50e-6
@@ -173,14 +175,3 @@ class Oscillator:
             result["trace"] = np.array(history)
         return result
 
-
-def lock_fraction(loop, rms, qs, settles=None):
-    """Share of the (Rm, Q) cases that lock with a settled amplitude in the window."""
-    cases = []
-    for q in qs:
-        settle = settle_for(q) if settles is None else settles[q]
-        for rm in rms:
-            cases.append(Oscillator(loop, rm, q).calibrate(settle)["inside"])
-    if not cases:
-        raise ValueError("no case to judge")
-    return sum(cases) / len(cases)

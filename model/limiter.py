@@ -138,11 +138,6 @@ class Limiter:
         lags = np.concatenate(([-self.phase_deg()], self.lags_deg))
         return np.interp(amplitude, points, lags)
 
-    def describing_function(self, amplitude):
-        """Complex gain of the fundamental, lead positive."""
-        amplitude = np.asarray(amplitude, dtype=float)
-        return self.drive_vppd(amplitude) / amplitude * np.exp(-1j * np.radians(self.lag_deg(amplitude)))
-
     def drive_common_mode(self):
         """Common-mode drive fundamental per volt of differential drive, lead positive.
 

@@ -257,3 +257,73 @@ def test_large_signal_pull_follows_the_limiter_lag():
     small = loop.phase_deg(0)
     assert loop.large_signal_phase_deg(0, 0.4) == pytest.approx(small + 5.0, abs=1e-6)
     assert loop.pulling(0, q=20, amplitude=0.4) == pytest.approx(pulling(small + 5.0, 20))
+
+
+def test_drive_common_mode_picks_the_largest_in_both_orders():
+    rows = ([0.05, 0.1, 0.2, 0.4, 0.8, 1.6], [0.35, 0.55, 0.65, 0.68, 0.68, 0.68], [85, 84, 82, 80, 79, 79])
+    for cm in ([0.001, 0.004j, 0.002, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.002, 0.004j, 0.001]):
+        limiter = Limiter(7.7, 3.0, 0.5, 15e3, *rows, cm)
+        assert limiter.drive_common_mode() == pytest.approx(0.004j)
+
+
+def test_limiter_table_order_does_not_matter():
+    forward = make_limiter()
+    backward = Limiter(forward.gain, 3.0, 0.5, 15e3, forward.amplitudes[::-1], forward.drives[::-1],
+                       forward.lags_deg[::-1], forward.drive_cm[::-1])
+    assert backward.drive_vppd(0.3) == pytest.approx(forward.drive_vppd(0.3))
+    assert backward.lag_deg(0.3) == pytest.approx(forward.lag_deg(0.3))
+
+
+def test_common_mode_drive_adds_to_the_residual():
+    # 1% of common mode against the drive puts 0.606 fF per volt on each node
+    # beside the 0.3 fF left by the mismatch. The P node, driven at 0.49 V,
+    # is then the worse one.
+    resonator = Resonator(300e3, 20)
+    plain = resonator.feedthrough_db()
+    with_cm = resonator.feedthrough_db(drive_cm=-0.01)
+    expected = 20 * math.log10(0.49 / (300e3 * 2 * math.pi * F0 * 0.906e-15))
+    assert with_cm == pytest.approx(expected, abs=0.01)
+    assert with_cm < plain - 3
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+DECK = """* tiny deck
+vs a 0 1
+rs a b 1k
+rl b 0 1k
+.control
+set num_threads=1
+op
+let vb = v(b)
+echo "vb = $&vb"
+{extra}
+.endc
+.end
+"""
+
+
+def run_tiny(tmp_path, names, extra=""):
+    deck = tmp_path / "tiny.sp"
+    deck.write_text(DECK.replace("{extra}", extra))
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    workdir = tmp_path / "run"
+    workdir.mkdir()
+    return spice.run_deck(deck, names, workdir, empty, empty, empty)
+
+
+def test_run_deck_reads_its_figures(tmp_path):
+    assert run_tiny(tmp_path, ["vb"])["vb"] == pytest.approx(0.5)
+
+
+def test_run_deck_without_a_figure_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_tiny(tmp_path, ["vb", "vc"])
+
+
+def test_run_deck_with_an_ngspice_error_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_tiny(tmp_path, ["vb"], extra="let vc = v(nowhere)")
