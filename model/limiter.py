@@ -7,14 +7,15 @@ import numpy as np
 
 from .resonator import Resonator
 
+# TIA output amplitudes in Vppd, as the limiter deck's foreach lists them and
+# names its waveform files
 AMPLITUDES = ["0.05", "0.1", "0.2", "0.4", "0.8", "1.6"]
 C_WIRE = 10e-15
 
 
 def figure_names():
-    names = ["gain_re", "gain_im", "stage1_re", "stage1_im", "rc_re", "rc_im",
-             "zload_re", "zload_im"]
-    return names
+    return ["gain_re", "gain_im", "stage1_re", "stage1_im", "rc_re", "rc_im", "zload_re",
+            "zload_im"]
 
 
 # ----------------------------------------------------------------------------
