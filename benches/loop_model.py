@@ -112,8 +112,10 @@ def main():
     density = np.hypot(tia_model.noise_a_rthz, noise.motional_noise(300e3, temp_c))
     floor = noise.phase_floor(density, carrier)
     figure("noise_in_pa_rthz", 1e12 * density)
+    figure("phase_floor_dbc_hz", 10 * np.log10(0.5 * floor))
     for q in (Q_LOW, Q_HIGH):
         q_loaded = q * 300e3 / (300e3 + limiter_model.output_impedance.real)
+        figure(f"loaded_q_q{q}", q_loaded)
         figure(f"phase_noise_estimate_1khz_q{q}_dbc",
                noise.phase_noise_dbc(OFFSET, floor, F0, q_loaded))
         h0 = noise.white_fm_level(floor, q_loaded)

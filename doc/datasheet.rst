@@ -124,7 +124,9 @@ simulated from its capacitance-only extraction, and the other blocks from their 
 
 .. include:: datasheet_figures.rst
 
-The calibrator's own rows come from `signoff sim` runs of 2026-12-23 on the revised logic.
+The model's rows and the calibrator's come from `signoff sim` runs of 2026-12-23 on the revised
+logic and the model as committed. model_agreement compares the model's loop phase at 10 MHz with
+the loop_model bench's own open-loop run of the whole chain, at codes 0 and 15.
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +136,18 @@ The calibrator's own rows come from `signoff sim` runs of 2026-12-23 on the revi
      - limit
      - figure
      - source
+   * - model_agreement
+     - at most 5 deg
+     - 1.08, 1.14 and 0.99 deg (tt, ss_cold, ff_hot)
+     - model against transistors, loop_model
+   * - lock_range (stretch)
+     - at least 1
+     - 1 at every corner, Rm 100 to 300 kOhm, Q 20 (settle 0) and Q 10,000 (settle 10)
+     - model, loop_model
+   * - feedthrough_residual (stretch)
+     - at least 30 dB
+     - 38.51 to 38.56 dB
+     - model, loop_model
    * - calibrator_bench
      - 0 failures
      - 0 failures in 24 cases
@@ -227,7 +241,41 @@ blocks are not drawn.
 8. Phase noise and Allan deviation
 ----------------------------------
 
-The model's phase-noise and Allan-deviation estimate is not yet part of this datasheet.
+The model (`model/`, run by the loop_model bench) estimates the phase noise in Leeson's form from
+the TIA's .noise at 10 MHz and the motional resistors' thermal noise, with the loaded Q of the
+resonator behind the limiter's output impedance. The estimate leaves out the limiter, the
+detector, the bias and any upconverted flicker noise, and the Allan deviation counts the white
+frequency noise alone, so both are lower bounds. The table gives the estimate at Rm 300 kOhm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - L(1 kHz), Q 20 (dBc/Hz)
+     - -81.3
+     - -81.6
+     - -81.1
+   * - L(1 kHz), Q 10,000 (dBc/Hz)
+     - -128.5
+     - -128.9
+     - -128.4
+   * - Allan deviation at 1 s, Q 20
+     - 8.7e-9
+     - 8.3e-9
+     - 8.8e-9
+   * - Allan deviation at 1 s, Q 10,000
+     - 1.7e-11
+     - 1.7e-11
+     - 1.8e-11
+
+.. image:: phase_noise.png
+
+The model also gives the frequency pulling of the loop phase at the settled amplitude, +482,
+-1895 and +3594 ppm at Q 20 and +0.96, -3.79 and +7.19 ppm at Q 10,000 (tt, ss_cold, ff_hot).
 
 9. Plots
 --------

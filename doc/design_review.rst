@@ -77,7 +77,7 @@ The first round found the following faults in the plan.
        with the poly and MIM corners, so the agreement row fails on that term alone.
      - The model's limiter and RC figures come from a run at the same corner loaded by the
        resonator. The transistor side comes from its own open-loop run of the whole chain.
-     - ``loop_model``, not built yet
+     - ``loop_model`` at every corner (model_agreement): 0.99 to 1.14 degrees
    * - R6
      - serious
      - At Q = 10,000 the envelope needs about 11,000 clocks to reach the lower trip, but a
@@ -164,8 +164,8 @@ measured. Sections 6 and 7 say how the repairs were built and what is still open
      - A settle input that doubles the check interval up to 16,384 clocks. The model judges
        lock on the settled amplitude.
      - ``calibrator_sim`` at Q = 10,000 locks at code 2 with settle 11, and the same case with
-       settle 0 is kept to show the lock at code 0 at 0.464 Vppd. ``lock_range`` is not built
-       yet
+       settle 0 is kept to show the lock at code 0 at 0.464 Vppd. ``lock_range`` (model, lock
+       judged on the settled amplitude) reads 1 at every corner
    * - R15
      - serious
      - A comparator chattering near a threshold is missed or seen at every check by the phase

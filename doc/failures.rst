@@ -399,3 +399,14 @@ run of that copy, which is not kept.
     (vvp reported an operand width mismatch), and $isunknown read every clock as unknown. The
     testbench uses an if chain with == and the test (^vector) !== 1'bx instead
     (calibrator_sim, 2026-12-23).
+71. Model decks in ngspice. The mean of a linearized record taken with both end points leaked the
+    drive's 1.66 V DC into its common-mode fundamental (2.3 mVpp read against 0.34 mVpp), so
+    the limiter deck now writes its waveforms and the model takes fundamentals in Python over
+    whole periods. `alterparam` does not take an indexed vector, and `wrdata df_$a.txt` reads
+    `a.txt` as the variable's name, so the deck loops over the values with foreach and writes
+    files without an extension (loop_model, 2026-12-23).
+72. Model against transistors. The model's loop phase leads the whole-chain deck by 0.99 to 1.14
+    degrees at every corner (loop_model, 2026-12-23), inside the 5 degrees of model_agreement.
+    The cause of the common lead is not found. The model treats the detector as ideal and the
+    TIA as linear, and at Rm 100 kOhm it locks at code 10 at tt where loop_start locks at
+    code 9.

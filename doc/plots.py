@@ -30,19 +30,26 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 REUSE = False
 
 
+def run_logs(out, bench):
+    """A deck leaves run.log in each run folder, and a command bench command.log."""
+    folder = out / "spec" / bench
+    return sorted(folder.glob("*/run.log")) or sorted(folder.glob("*/command.log"))
+
+
 def simulate(bench, corner, at=()):
+    """Run one bench at one corner and give the log of its first run."""
     out = RUNS / f"{bench}.{corner}"
-    if REUSE and sorted((out / "spec" / bench).glob("*/run.log")):
-        return sorted((out / "spec" / bench).glob("*/run.log"))[0].parent
+    if REUSE and run_logs(out, bench):
+        return run_logs(out, bench)[0]
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str(out), "-j", "1"]
     for item in at:
         command += ["--at", item]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    logs = run_logs(out, bench)
     if not logs:
-        raise RuntimeError(f"{bench} at {corner} left no run.log under {out}")
-    return logs[0].parent
+        raise RuntimeError(f"{bench} at {corner} left no log under {out}")
+    return logs[0]
 
 
 def figure(log_text, name):
@@ -66,8 +73,7 @@ def transimpedance_by_code(log_text):
 def plot_transimpedance(plt):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        run = simulate("tia_ac", corner)
-        zt = transimpedance_by_code((run / "run.log").read_text())
+        zt = transimpedance_by_code(simulate("tia_ac", corner).read_text())
         ax.plot(range(16), zt, marker="o", markersize=3, label=corner)
     ax.set_xlabel("code")
     ax.set_ylabel("transimpedance per half (dBOhm)")
@@ -79,8 +85,8 @@ def plot_transimpedance(plt):
 
 
 def plot_startup(plt):
-    run = simulate("loop_start", "tt", at=["dump=1"])
-    data = np.loadtxt(run / "startup.txt")
+    log = simulate("loop_start", "tt", at=["dump=1"])
+    data = np.loadtxt(log.parent / "startup.txt")
     time = data[:, 0] * 1e6
     vdiff = data[:, 1]
     bits = data[:, 3:12:2] > 0.9
@@ -102,6 +108,26 @@ def plot_startup(plt):
     fig.savefig(ROOT / "doc" / "startup.png", dpi=90)
 
 
+def plot_phase_noise(plt):
+    sys.path.insert(0, str(ROOT))
+    from model import noise
+
+    text = simulate("loop_model", "tt").read_text()
+    floor = 2 * 10 ** (figure(text, "phase_floor_dbc_hz") / 10)
+    offsets = np.logspace(1, 7, 200)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for q in (20, 10000):
+        loaded = figure(text, f"loaded_q_q{q}")
+        ax.semilogx(offsets, noise.phase_noise_dbc(offsets, floor, 10e6, loaded), label=f"Q {q}")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) estimate (dBc/Hz)")
+    ax.set_title("loop_model, tt, Rm 300 kOhm, estimate from .noise (TIA and Rm only)", fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "phase_noise.png", dpi=90)
+
+
 def plot_layout(plt):
     import klayout.lay as lay
 
@@ -121,6 +147,7 @@ PLOTS = {
     "transimpedance": plot_transimpedance,
     "startup": plot_startup,
     "layout": plot_layout,
+    "phase_noise": plot_phase_noise,
 }
 
 

@@ -12,7 +12,7 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 on commit bb740ed
+The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 on commit a4e71a0
 (`signoff run` on `signoff/tia.toml`, SIGNOFF PASS, and on `signoff/antler.toml`, SIGNOFF OPEN),
 with the TIA core simulated from its extracted layout and every other block from its schematic,
 over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the row asks
@@ -48,6 +48,9 @@ for them. A worst figure names the corner and sample where it falls.
 | tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 | ff_hot | loop_start at Rm 100 kOhm | open |
 | limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
 | cosim_lock_code, cosim_lock_clock (project) | code 2, 97.53 clocks | every corner | cosim_check | met |
+| model_agreement | 1.14 deg, model against the whole-chain deck | ss_cold (`signoff sim`) | loop_model | met |
+| lock_range (stretch) | 1, Rm 100 to 300 kOhm at Q 20 and Q 10,000 | every corner, model (`signoff sim`) | loop_model | met |
+| feedthrough_residual (stretch) | 38.51 dB | ss_cold, model (`signoff sim`) | loop_model | met |
 | calibrator_bench, calibrator_bench_checks | 0 failures in 24 cases, 437,080 comparisons | no corner (`signoff sim`, revised logic) | calibrator_sim | met |
 | calibrator_reset | 0 unknown output bits over 210 checks | no corner (`signoff sim`, revised logic) | calibrator_reset | met |
 | calibrator_routed, calibrator_setup_slack, calibrator_hold_slack | 0 violations, 77.5 ns and 0.160 ns | slow and fast with a 5% derate (`signoff sim`, revised logic) | calibrator_flow | met |
