@@ -124,50 +124,9 @@ simulated from its capacitance-only extraction, and the other blocks from their 
 
 .. include:: datasheet_figures.rst
 
-The model's rows and the calibrator's come from `signoff sim` runs of 2026-12-23 on the revised
-logic and the model as committed. model_agreement compares the model's loop phase at 10 MHz with
-the loop_model bench's own open-loop run of the whole chain, at codes 0 and 15.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 25 25 20
-
-   * - row
-     - limit
-     - figure
-     - source
-   * - model_agreement
-     - at most 5 deg
-     - 1.08, 1.14 and 0.99 deg (tt, ss_cold, ff_hot)
-     - model against transistors, loop_model
-   * - lock_range (stretch)
-     - at least 1
-     - 1 at every corner, Rm 100 to 300 kOhm, Q 20 (settle 0) and Q 10,000 (settle 10)
-     - model, loop_model
-   * - feedthrough_residual (stretch)
-     - at least 30 dB
-     - 38.51 to 38.56 dB
-     - model, loop_model
-   * - calibrator_bench
-     - 0 failures
-     - 0 failures in 24 cases
-     - logic, calibrator_sim
-   * - calibrator_bench_checks
-     - at least 1
-     - 437,080 comparisons
-     - logic, calibrator_sim
-   * - calibrator_reset
-     - 0 unknown bits
-     - 0 unknown bits over 210 checks
-     - logic, calibrator_reset
-   * - calibrator_routed
-     - 0 violations
-     - 0
-     - OpenROAD flow
-   * - calibrator_setup_slack, calibrator_hold_slack
-     - at least 0 ns
-     - 77.5 ns and 0.160 ns, worst of slow and fast with a 5% derate
-     - OpenROAD flow
+The logic and flow rows have no corner and are listed under tt. model_agreement compares the
+model's loop phase at 10 MHz with the loop_model bench's own open-loop run of the whole chain, at
+codes 0 and 15.
 
 Three project rows are not met and are listed as such in the sign-off. A code step at the peak of
 the swing leaves up to 202 mV of output offset 16 clocks later (tia_code_step_offset, against 10
@@ -218,7 +177,8 @@ high Q therefore needs its settle set by the SoC.
 From a 1 us supply ramp at Rm 300 kOhm and Q 20 the loop oscillates and locks in 91.5 to 120.5
 cycles over the three corners and four mismatch samples each, at 0.519 to 0.655 Vppd, against 150
 cycles and 0.4 to 0.7 Vppd. Over 100 mismatch samples at tt every sample locked, in 79.5 to 122.5
-cycles (Sweeps outside CI, section 2). The figure below shows the TIA output and the code at tt.
+cycles, with the calibrator as it was before its flag rules and settle input were added (Sweeps
+outside CI, section 2). That sweep has not been run on the revised calibrator. The figure below shows the TIA output and the code at tt.
 
 .. image:: startup.png
 

@@ -10,7 +10,7 @@ signoff/antler.toml loop_start` (and the benches named) with the drawn TIA core,
 four mismatch samples each, on 2026-12-23. Notes 59 to 61 quote a review pass's own single-thread
 schematic decks and then `signoff run signoff/antler.toml` in the work tree on 2026-12-23 (drawn
 TIA core). Note 62 quotes `signoff sim` runs of tia_ac and loop_start on 2026-12-23, each named
-in the note. Notes 64 to 69 quote `signoff sim` runs of 2026-12-23 without mismatch, on the
+in the note. Notes 64 to 73 quote `signoff sim` runs of 2026-12-23 without mismatch, on the
 extracted core unless a note says schematic, and copies of the benches for the trials. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -392,9 +392,8 @@ run of that copy, which is not kept.
     loop_start at Rm 100 kOhm (schematic) read 2.8 mV of output offset after lock at tt over
     27 us (10.3 mV unchanged), 10.9 mV at ss_cold over 34 us (11.9 mV unchanged) and 4.8 mV at
     ff_hot over 34 us (3.1 mV unchanged), with lock cycles equal to the unchanged schematic at
-    each corner. At ss_cold the offset is still 11 mV 12 us after lock, so it is not a step's
-    residue, and its cause is not found. The trial is not drawn. tia_output_offset_rm100k
-    stays open with three attempts recorded (notes 68, 69 and the 34 us run of note 65).
+    each corner. The trial is not drawn. Note 73 gives the cause of the offset that stays at
+    ss_cold.
 70. Calibrator testbench in Icarus. A case statement on a string compared wrongly in Icarus 13
     (vvp reported an operand width mismatch), and $isunknown read every clock as unknown. The
     testbench uses an if chain with == and the test (^vector) !== 1'bx instead
@@ -410,3 +409,13 @@ run of that copy, which is not kept.
     The cause of the common lead is not found. The model treats the detector as ideal and the
     TIA as linear, and at Rm 100 kOhm it locks at code 10 at tt where loop_start locks at
     code 9.
+73. Offset after lock at Rm 100 kOhm, ss_cold. With the revised calibrator, loop_start at ss_cold
+    over 34 us (extracted, waveform written) steps to code 7 by 16 us and locks at 192.5 cycles.
+    The output offset, averaged over each period, is -120 mV after the step from 3 to 4 (bits 0
+    and 1 out), -76 mV a microsecond after the last step, and then decays with a time constant
+    of about 8 us, to -21 mV at 27 us and -10 mV at 31 to 33 us. So the offset the row reads is
+    the residue of the switch-outs (note 66), and the servo at ss_cold and code 7 needs about
+    16 us to bring it under 10 mV. Twice the pseudo-resistors' W/L moved the figure over 34 us
+    from 13.3 to 11.7 mV in the schematic (loop_start at ss_cold, code 9 there), so the
+    pseudo-resistors alone do not set that time constant. tia_output_offset_rm100k stays open,
+    with three attempts recorded (notes 68, 69 and this one).

@@ -178,7 +178,9 @@ the project row's 4) and the code-0 loop phase nearest its limit (-11.2 degrees 
 --------------------------
 
 ``make mismatch`` runs ``det_trip`` and ``loop_start`` at tt with 100 fixed-seed samples, with the
-TIA core extracted. It was run on 2026-12-23 on the same commit as the crossings.
+TIA core extracted. It was run on 2026-12-23 on the same commit as the crossings. Every run
+recorded here used the calibrator as it was before its flag rules and settle input were added,
+and none has been repeated on the revised calibrator.
 
 ``det_trip`` met every row in all 100 samples. The lower trip read 0.449 to 0.477 Vppd (sigma
 6.0 mV), the upper trip 0.621 to 0.654 Vppd (sigma 6.9 mV) and the ratio 1.360 to 1.417, and

@@ -12,7 +12,7 @@ bias feeds every block.
 
 ## 1. Results
 
-The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 on commit a4e71a0
+The table lists the figures of the clean-clone `.ci/run` of 2026-12-23 on commit fc5c59f
 (`signoff run` on `signoff/tia.toml`, SIGNOFF PASS, and on `signoff/antler.toml`, SIGNOFF OPEN),
 with the TIA core simulated from its extracted layout and every other block from its schematic,
 over the corners tt, ss_cold and ff_hot, with four fixed-seed mismatch samples where the row asks
@@ -43,17 +43,17 @@ for them. A worst figure names the corner and sample where it falls.
 | tia_code_step_max (project) | 1.78 dB, extracted | ss_cold | tia_ac | met |
 | tia_code_monotonic (project) | 0.44 dB, extracted | ff_hot | tia_ac | met |
 | tia_code_step_offset (project) | 201.5 mV against 10, extracted (133 to 202 over six runs) | ss_cold, positive peak | tia_stepoffset | open |
-| startup_lock_cycles_rm100k (project) | 176.5 and 219.5 cycles at ss_cold and tt, no lock at ff_hot within 27 us (283.5 cycles over 34 us, `signoff sim`) | ff_hot | loop_start at Rm 100 kOhm | open |
-| startup_amplitude_rm100k (project) | 0.631 to 0.638 Vppd | ss_cold | loop_start at Rm 100 kOhm | met |
-| tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 | ff_hot | loop_start at Rm 100 kOhm | open |
+| startup_lock_cycles_rm100k (project) | 192.5 and 219.5 cycles at ss_cold and tt, no lock at ff_hot within 27 us (283.5 cycles over 34 us, `signoff sim`) | ff_hot | loop_start at Rm 100 kOhm | open |
+| startup_amplitude_rm100k (project) | 0.582 to 0.631 Vppd | ss_cold | loop_start at Rm 100 kOhm | met |
+| tia_output_offset_rm100k (project) | 14.4 to 48.5 mV against 10 (24.7 mV at ss_cold) | ff_hot | loop_start at Rm 100 kOhm | open |
 | limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
 | cosim_lock_code, cosim_lock_clock (project) | code 2, 97.53 clocks | every corner | cosim_check | met |
-| model_agreement | 1.14 deg, model against the whole-chain deck | ss_cold (`signoff sim`) | loop_model | met |
-| lock_range (stretch) | 1, Rm 100 to 300 kOhm at Q 20 and Q 10,000 | every corner, model (`signoff sim`) | loop_model | met |
-| feedthrough_residual (stretch) | 38.51 dB | ss_cold, model (`signoff sim`) | loop_model | met |
-| calibrator_bench, calibrator_bench_checks | 0 failures in 24 cases, 437,080 comparisons | no corner (`signoff sim`, revised logic) | calibrator_sim | met |
-| calibrator_reset | 0 unknown output bits over 210 checks | no corner (`signoff sim`, revised logic) | calibrator_reset | met |
-| calibrator_routed, calibrator_setup_slack, calibrator_hold_slack | 0 violations, 77.5 ns and 0.160 ns | slow and fast with a 5% derate (`signoff sim`, revised logic) | calibrator_flow | met |
+| model_agreement | 1.14 deg, model against the whole-chain deck | ss_cold | loop_model | met |
+| lock_range (stretch) | 1, Rm 100 to 300 kOhm at Q 20 and Q 10,000 | every corner, model | loop_model | met |
+| feedthrough_residual (stretch) | 38.51 dB | ss_cold, model | loop_model | met |
+| calibrator_bench, calibrator_bench_checks | 0 failures in 24 cases, 437,080 comparisons | no corner | calibrator_sim | met |
+| calibrator_reset | 0 unknown output bits over 210 checks | no corner | calibrator_reset | met |
+| calibrator_routed, calibrator_setup_slack, calibrator_hold_slack | 0 violations, 77.5 ns and 0.160 ns | slow and fast with a 5% derate | calibrator_flow | met |
 | detector window (project) | 0.453 to 0.648 Vppd, ratio 1.378 | every corner, 1.62 and 1.98 V, -40 and 85 C | det_trip | met |
 | detector window, mismatch (project) | 0.459 to 0.650 Vppd, ratio 1.380 | tt, four samples | det_trip | met |
 | detector_offset_rejection (project) | 0.35% | ss_cold, -40 C, 1.62 V | det_trip | met |
@@ -61,8 +61,9 @@ for them. A worst figure names the corner and sample where it falls.
 
 The rows at Rm 100 kOhm run without mismatch. The corner crossings and the 100-sample mismatch
 runs are recorded in `doc/sweeps.rst`. In the 100-sample start-up at tt on the redrawn core every
-sample locked, in 79.5 to 122.5 cycles, and five read 10.0 to 11.25 mV of output offset. The
-clean-clone run took 29.1 minutes on 8 cores (176 CPU minutes). One `loop_start` run with the
+sample locked, in 79.5 to 122.5 cycles, and five read 10.0 to 11.25 mV of output offset. That
+sweep ran before the calibrator's revision and has not been run again. The
+clean-clone run took 33.4 minutes on 8 cores (184 CPU minutes), while three more loop_start runs shared the machine for part of it, and loop_model took 2.3 to 2.7 CPU minutes a corner. One `loop_start` run with the
 extracted TIA took 3.7 CPU minutes at Rm 300 kOhm (`signoff sim` at tt, one core, under
 `/usr/bin/time`), and one at Rm 100 kOhm over 27 us took 5.6 to 6.8 CPU minutes over the three
 corners.
