@@ -89,7 +89,7 @@ note 63).
     make test    # unit tests, then signoff run on signoff/tia.toml and signoff/antler.toml
     make plots   # datasheet plots into doc/, from runs under build/plots
 
-The datasheet is `doc/datasheet.rst`. The calibrator's test cases in `tests/cases/` are written by
+`make plots` also needs matplotlib, which CI does not install. The datasheet is `doc/datasheet.rst`. The calibrator's test cases in `tests/cases/` are written by
 `python3 model/calibrator_cases.py tests/cases`.
 
 The project needs the installed `signoff` command, and Magic and netgen for the layout. Only a run whose last line is SIGNOFF PASS is
