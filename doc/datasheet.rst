@@ -128,13 +128,13 @@ The logic and flow rows have no corner and are listed under tt. model_agreement 
 model's loop phase at 10 MHz with the loop_model bench's own open-loop run of the whole chain, at
 codes 0 and 15.
 
-Three project rows are not met and are listed as such in the sign-off. A code step at the peak of
-the swing leaves up to 202 mV of output offset 16 clocks later (tia_code_step_offset, against 10
-mV), because a unit switched out takes its share of the swing off the summing node. At Rm 100 kOhm
-the loop locks at ff_hot only after 283.5 cycles (against 250), since the calibrator moves the code
-by one a check and ff_hot needs at least twelve steps there, and the output offset after lock reads
-up to 48.5 mV. None of them moves the clock's frequency or the drive, because the limiter is
-AC-coupled and the detector reads the mean of the two half-wave peaks.
+Three project rows are not met and are listed as such in the sign-off (extracted TIA, clean-clone
+CI on commit fc5c59f). A code step at the peak of the swing leaves up to 202 mV of output offset 16
+clocks later (tia_code_step_offset, against 10 mV), because a unit switched out takes its share of
+the swing off the summing node. At Rm 100 kOhm the loop does not lock at ff_hot within the 27 us
+run, and a 34 us `signoff sim` run locks only after 283.5 cycles (against 250), since the
+calibrator moves the code by one a check and ff_hot needs at least twelve steps there. The output
+offset after lock at Rm 100 kOhm reads up to 48.5 mV.
 
 5. Calibration
 --------------
@@ -175,7 +175,8 @@ high Q therefore needs its settle set by the SoC.
 -----------
 
 From a 1 us supply ramp at Rm 300 kOhm and Q 20 the loop oscillates and locks in 91.5 to 120.5
-cycles over the three corners and four mismatch samples each, at 0.519 to 0.655 Vppd, against 150
+cycles over the three corners and four mismatch samples each (clean-clone CI on commit fc5c59f,
+extracted TIA), at 0.519 to 0.655 Vppd, against 150
 cycles and 0.4 to 0.7 Vppd. Over 100 mismatch samples at tt every sample locked, in 79.5 to 122.5
 cycles, with the calibrator as it was before its flag rules and settle input were added (Sweeps
 outside CI, section 2). That sweep has not been run on the revised calibrator. The figure below shows the TIA output and the code at tt.
@@ -193,7 +194,8 @@ The TIA core (folded cascode, CMFB, feedback bank with its switches, pseudo-resi
 drawn by `layout/tia_core.tcl` from the kit's device generators, 142.6 by 559.2 um. It is DRC clean
 in KLayout and Magic and matches its schematic in netgen. Each half's feedback bank is drawn apart
 from the device rows, one column of units a bit above a cluster of its own four switches, and the
-halves are mirror images line for line. The code-0 parasitic feedback is 6.6 fF a half. The other
+halves are mirror images line for line. The code-0 parasitic feedback is 6.6 fF a half in the
+extraction of `signoff run signoff/tia.toml` (2026-12-23). The other
 blocks are not drawn.
 
 .. image:: tia_layout.png
@@ -205,7 +207,8 @@ The model (`model/`, run by the loop_model bench) estimates the phase noise in L
 the TIA's .noise at 10 MHz and the motional resistors' thermal noise, with the loaded Q of the
 resonator behind the limiter's output impedance. The estimate leaves out the limiter, the
 detector, the bias and any upconverted flicker noise, and the Allan deviation counts the white
-frequency noise alone, so both are lower bounds. The table gives the estimate at Rm 300 kOhm.
+frequency noise alone, so both are lower bounds. The table gives the estimate at Rm 300 kOhm from
+the `signoff sim` runs of loop_model of 2026-12-23 at each corner (model, fed by the extracted TIA).
 
 .. list-table::
    :header-rows: 1

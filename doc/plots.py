@@ -11,7 +11,6 @@ to build/plots/, and nothing from them but the PNGs is kept.
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +18,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.spice import read_figures  # noqa: E402
 RUNS = ROOT / "build" / "plots"
 CONFIG = "signoff/antler.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -53,10 +54,7 @@ def simulate(bench, corner, at=()):
 
 
 def figure(log_text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log_text, re.MULTILINE)
-    if match is None:
-        raise ValueError(f"no '{name} = ' line in the run log")
-    return float(match.group(1))
+    return read_figures(log_text, [name])[name]
 
 
 def transimpedance_by_code(log_text):
@@ -109,7 +107,6 @@ def plot_startup(plt):
 
 
 def plot_phase_noise(plt):
-    sys.path.insert(0, str(ROOT))
     from model import noise
 
     text = simulate("loop_model", "tt").read_text()
