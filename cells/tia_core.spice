@@ -174,104 +174,177 @@ xcfn3 inn   outn              sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 xcfn4 inn   outn              sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
 
 * ----------------------------------------------------------------------------
-* Bank, 1, 2, 4 and 8 units of 10 fF a side, bottom plates on the output
+* Bank, 1, 2, 4 and 8 units of 10 fF a side, both plates switched
 * ----------------------------------------------------------------------------
-* An off unit is shorted to its own output, never parked on vss or a fixed
-* level. It then holds no charge, and the servo keeps the summing nodes at the
-* output level, so switching it in moves none. A unit parked on a fixed level
-* holds the output's instantaneous swing, and switching it in mid-cycle leaves
-* a differential offset of up to the swing times its share of Cf.
-xcp0_0  plp0  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn0_0  pln0  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs0    code0 plp0 pln0 outp outn on0 onb0 vdd vss tia_switch
-xp0n   inp   on0   plp0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp0p   inp   onb0  plp0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn0n   inn   on0   pln0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn0p   inn   onb0  pln0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each unit's bottom plate (pa) meets its output and its top plate (pb) its
+* summing node, each through a transmission gate. An off unit has both plates
+* parked on cms, the output common mode, so it holds no charge and its plates
+* load neither the summing node nor the output with feedback. The summing
+* node keeps its charge through every step. A bit going in joins the summing
+* node with an uncharged plate before its bottom plate leaves cms for the
+* output. A bit going out moves its bottom plate from the output to cms while
+* its top plate still holds the summing node's charge, and only then takes the
+* top plate off. The two halves' bottom plates reach cms at once from opposite
+* sides of the swing, so their charges cancel there. A top plate that left the
+* summing node at the swing's peak with its bottom plate on the output would
+* take the peak times the unit with it (Design failures, note 66).
+xcp0_0  pbp0  pap0   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn0_0  pbn0  pan0   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xs0    code0 pbp0 pbn0 cms on0 onb0 ao0 aob0 ka0 kab0 vdd vss tia_switch
+xp0n   inp   on0   pbp0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0p   inp   onb0  pbp0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0n   inn   on0   pbn0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn0p   inn   onb0  pbn0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa0pn  outp  ao0   pap0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ output side, alike the summing side: the two in series set the bank's phase
+xa0pp  outp  aob0  pap0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa0nn  outn  ao0   pan0  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa0np  outn  aob0  pan0  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq0pn  cms   ka0   pap0  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ bottom-plate park, minimum size like the top-plate parks
+xq0pp  cms   kab0  pap0  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq0nn  cms   ka0   pan0  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq0np  cms   kab0  pan0  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xcp1_0  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp1_1  plp1  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn1_0  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn1_1  pln1  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs1    code1 plp1 pln1 outp outn on1 onb1 vdd vss tia_switch
-xp1n   inp   on1   plp1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, as its plate's parasitic sets the offset a step leaves
-xp1p   inp   onb1  plp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1n   inn   on1   pln1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1p   inn   onb1  pln1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp1_0  pbp1  pap1   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp1_1  pbp1  pap1   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn1_0  pbn1  pan1   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn1_1  pbn1  pan1   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xs1    code1 pbp1 pbn1 cms on1 onb1 ao1 aob1 ka1 kab1 vdd vss tia_switch
+xp1n   inp   on1   pbp1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, as its plate's parasitic sets the offset a step leaves
+xp1p   inp   onb1  pbp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1n   inn   on1   pbn1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1p   inn   onb1  pbn1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1pn  outp  ao1   pap1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1pp  outp  aob1  pap1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1nn  outn  ao1   pan1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1np  outn  aob1  pan1  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq1pn  cms   ka1   pap1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq1pp  cms   kab1  pap1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq1nn  cms   ka1   pan1  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq1np  cms   kab1  pan1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xcp2_0  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp2_1  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp2_2  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp2_3  plp2  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn2_0  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn2_1  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn2_2  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn2_3  pln2  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs2    code2 plp2 pln2 outp outn on2 onb2 vdd vss tia_switch
-xp2n   inp   on2   plp2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2p   inp   onb2  plp2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2n   inn   on2   pln2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2p   inn   onb2  pln2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp2_0  pbp2  pap2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp2_1  pbp2  pap2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp2_2  pbp2  pap2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp2_3  pbp2  pap2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn2_0  pbn2  pan2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn2_1  pbn2  pan2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn2_2  pbn2  pan2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn2_3  pbn2  pan2   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xs2    code2 pbp2 pbn2 cms on2 onb2 ao2 aob2 ka2 kab2 vdd vss tia_switch
+xp2n   inp   on2   pbp2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2p   inp   onb2  pbp2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2n   inn   on2   pbn2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2p   inn   onb2  pbn2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2pn  outp  ao2   pap2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2pp  outp  aob2  pap2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2nn  outn  ao2   pan2  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2np  outn  aob2  pan2  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq2pn  cms   ka2   pap2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq2pp  cms   kab2  pap2  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq2nn  cms   ka2   pan2  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq2np  cms   kab2  pan2  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-xcp3_0  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_1  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_2  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_3  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_4  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_5  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_6  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcp3_7  plp3  outp   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_0  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_1  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_2  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_3  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_4  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_5  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_6  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xcn3_7  pln3  outn   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
-xs3    code3 plp3 pln3 outp outn on3 onb3 vdd vss tia_switch
-xp3n   inp   on3   plp3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, about 5 kOhm at ss_cold with the summing nodes near 0.85 V
-xp3p   inp   onb3  plp3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn3n   inn   on3   pln3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn3p   inn   onb3  pln3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp3_0  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_1  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_2  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_3  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_4  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_5  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_6  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcp3_7  pbp3  pap3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_0  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_1  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_2  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_3  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_4  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_5  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_6  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xcn3_7  pbn3  pan3   sky130_fd_pr__cap_mim_m3_1 w=2.08 l=2.08
+xs3    code3 pbp3 pbn3 cms on3 onb3 ao3 aob3 ka3 kab3 vdd vss tia_switch
+xp3n   inp   on3   pbp3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, about 5 kOhm at ss_cold with the summing nodes near 0.85 V
+xp3p   inp   onb3  pbp3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn3n   inn   on3   pbn3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn3p   inn   onb3  pbn3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa3pn  outp  ao3   pap3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa3pp  outp  aob3  pap3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa3nn  outn  ao3   pan3  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa3np  outn  aob3  pan3  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq3pn  cms   ka3   pap3  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq3pp  cms   kab3  pap3  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq3nn  cms   ka3   pan3  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq3np  cms   kab3  pan3  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends tia_core
 
 * ----------------------------------------------------------------------------
-* tia_switch    Break-before-make drive and return of one bank bit
+* tia_switch    Four-phase drive and parking of one bank bit
 * ----------------------------------------------------------------------------
-* A plate goes to its summing node when the bit is set and to its own output
-* when it is clear. bitd is the bit through a slow stage. The summing-node
-* switches (in tia_core, sized per bit) close only while both are high and
-* the return switches only while both are low, so on either edge the plate
-* leaves one node before it meets the other.
-.subckt tia_switch bit plp pln outp outn on onb vdd vss
+* b1, b2 and b3 are the bit through three delay stages: about 1 ns, 13 to 32
+* ns and 1 ns over the corners. From the four, each plate's two gates are
+* break-before-make and the plates move in order:
+*   bit rising:  pb leaves the park (b0), pb meets the summing node (b1),
+*                pa leaves the park (b2), pa meets the output (b3);
+*   bit falling: pa leaves the output (b0), pa meets the park (b1),
+*                pb leaves the summing node (b2), pb meets the park (b3).
+* So on = b1 or b2, ao = b0 and b3, the pa park = not (b1 and b2) and the pb
+* park = not (b0 or b3). The long stage between pa reaching the park and pb
+* leaving the summing node lets the TIA settle the kick that pa's move gives
+* the summing node, so pb leaves with no more than the summing node's own
+* swing.
+.subckt tia_switch bit pbp pbn prk on onb ao aob ka kab vdd vss
 
-* delayed bit
-xi1n  bitb  bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xi1p  bitb  bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi2n  bitd  bitb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ slow stage sets the dead time
-xi2p  bitd  bitb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.8  ad=0.24 as=0.24 pd=2.26 ps=2.26
+* delay stages, each a slow inverter and a restoring one
+xd1n  s1    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long devices set about 1 ns
+xd1p  s1    bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26   $ half the length, rise and fall alike
+xe1n  b1    s1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe1p  b1    s1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd2n  s2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2p  s2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc2n  vss   s2    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate loads, nfet and pfet, so the load holds over the swing: 13 ns or more
+xc2p  vdd   s2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe2n  b2    s2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe2p  b2    s2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3n  s3    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd3p  s3    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe3n  b3    s3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe3p  b3    s3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* summing-node enable, bit and bitd
-xa1n  onb   bit   an    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa2n  an    bitd  vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa1p  onb   bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa2p  onb   bitd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa3n  on    onb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa3p  on    onb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ drives four switch gates
+* summing-node enable, b1 or b2
+xg1n  onb   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg2n  onb   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg1p  onb   b1    gp1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xg2p  gp1   b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xg3n  on    onb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg3p  on    onb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ drives four switch gates
 
-* return enable, neither bit nor bitd
-xo1p  ro    bit   op    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xo2p  op    bitd  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xo1n  ro    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo2n  ro    bitd  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo3n  rob   ro    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo3p  rob   ro    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output enable, b0 and b3
+xh1n  aob   bit   hn1   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh2n  hn1   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh1p  aob   bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh2p  aob   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh3n  ao    aob   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh3p  ao    aob   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ drives four switch gates
 
-* returns to the outputs
-xpfn  outp  ro    plp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ shorts a unit, carries no current, minimum size
-xpfp  outp  rob   plp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnfn  outn  ro    pln   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnfp  outn  rob   pln   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pa park, not (b1 and b2)
+xk1n  ka    b1    kn1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2n  kn1   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1p  ka    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xk2p  ka    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xk3n  kab   ka    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3p  kab   ka    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* pb park, not (b0 or b3)
+xm1p  kb    bit   mp1   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2p  mp1   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm1n  kb    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm2n  kb    b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm3n  kbb   kb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm3p  kbb   kb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* top-plate parks, minimum size: they carry only the charge of the summing
+* node's swing, and what they inject lands on the top plate
+xqbp  prk   kb    pbp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqbpb prk   kbb   pbp   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqbn  prk   kb    pbn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqbnb prk   kbb   pbn   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends tia_switch

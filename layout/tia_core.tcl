@@ -18,7 +18,8 @@ set units {
     gatebias    nfet_01v8                      0.42    17
     porn        nfet_01v8                      0.42    2
     nmin        nfet_01v8                      0.42    0.15
-    nslow       nfet_01v8                      0.42    0.8
+    nslow       nfet_01v8                      0.42    4
+    mcapn       nfet_01v8                      4       4
     nlogic      nfet_01v8                      0.84    0.15
     nreturn     nfet_01v8_lvt                  0.42    0.15
     nbank1      nfet_01v8_lvt                  1       0.15
@@ -31,7 +32,8 @@ set units {
     pcharge     pfet_01v8_lvt                  0.42    8
     porp        pfet_01v8                      0.42    2
     pinv        pfet_01v8                      0.84    0.15
-    pslow       pfet_01v8                      0.84    0.8
+    pslow       pfet_01v8                      0.84    2
+    mcapp       pfet_01v8                      4       4
     pdrive      pfet_01v8                      1.68    0.15
     preturn     pfet_01v8_lvt                  0.42    0.35
     pbank1      pfet_01v8_lvt                  1       0.35
@@ -83,6 +85,7 @@ lappend rows {
         {mirror sn ib vss} {mirror sp ib vss} {mirror sn ib vss} {mirror sp ib vss}
         {mirror tail ib vss} {mirror tail ib vss} {mirror tail ib vss}
         {mirror cta ib vss} {mirror pbf ib vss} {mirror ib ib vss} {mirror vss vss vss}
+        {porn rst pc vss}
     }}
 }
 
@@ -123,7 +126,7 @@ lappend rows {
         {pref pb pb vdd} {pref vbn pb vdd} {preplica vbp vbp pbs} {pbcasc pbf vbp xf}
         {pbcasc cmc vbp xc7} {pbcasc cmd vbp xc8}
         {pcasc outp vbp fn} {pcasc outn vbp fp} |
-        {pcasc outp vbp fn} {pcasc outn vbp fp}
+        {pcasc outp vbp fn} {pcasc outn vbp fp} {pcharge pc pb vdd} {porp rst pc vdd}
     }}
 }
 
@@ -143,28 +146,38 @@ lappend rows {
     }}
 }
 
-# bank switch drive, eight devices a bit
+# bank switch drive, twenty devices of each kind a bit: three delay stages
+# (b1, b2, b3) and the four enables of tia_switch
 proc drive_nfets {bit} {
-    return [list [list nmin bitb$bit code$bit vss] [list nslow bitd$bit bitb$bit vss] \
-        [list nlogic onb$bit code$bit an$bit] [list nlogic an$bit bitd$bit vss] \
-        [list nlogic on$bit onb$bit vss] [list nmin ro$bit code$bit vss] \
-        [list nmin ro$bit bitd$bit vss] [list nmin rob$bit ro$bit vss]]
+    set c code$bit
+    return [list [list nslow s1$bit $c vss] [list nmin b1$bit s1$bit vss] \
+        [list nslow s2$bit b1$bit vss] [list mcapn vss s2$bit vss] [list nmin b2$bit s2$bit vss] \
+        [list nslow s3$bit b2$bit vss] [list nmin b3$bit s3$bit vss] \
+        [list nlogic onb$bit b1$bit vss] [list nlogic onb$bit b2$bit vss] [list nlogic on$bit onb$bit vss] \
+        [list nlogic aob$bit $c hn$bit] [list nlogic hn$bit b3$bit vss] [list nlogic ao$bit aob$bit vss] \
+        [list nmin ka$bit b1$bit kn$bit] [list nmin kn$bit b2$bit vss] [list nmin kab$bit ka$bit vss] \
+        [list nmin kb$bit $c vss] [list nmin kb$bit b3$bit vss] [list nmin kbb$bit kb$bit vss]]
 }
 proc drive_pfets {bit} {
-    return [list [list pinv bitb$bit code$bit vdd] [list pslow bitd$bit bitb$bit vdd] \
-        [list pinv onb$bit code$bit vdd] [list pinv onb$bit bitd$bit vdd] \
-        [list pdrive on$bit onb$bit vdd] [list pdrive ro$bit code$bit op$bit] \
-        [list pdrive op$bit bitd$bit vdd] [list pinv rob$bit ro$bit vdd]]
+    set c code$bit
+    return [list [list pslow s1$bit $c vdd] [list pinv b1$bit s1$bit vdd] \
+        [list pslow s2$bit b1$bit vdd] [list mcapp vdd s2$bit vdd] [list pinv b2$bit s2$bit vdd] \
+        [list pslow s3$bit b2$bit vdd] [list pinv b3$bit s3$bit vdd] \
+        [list pdrive onb$bit b1$bit gp$bit] [list pdrive gp$bit b2$bit vdd] [list pdrive on$bit onb$bit vdd] \
+        [list pinv aob$bit $c vdd] [list pinv aob$bit b3$bit vdd] [list pdrive ao$bit aob$bit vdd] \
+        [list pinv ka$bit b1$bit vdd] [list pinv ka$bit b2$bit vdd] [list pinv kab$bit ka$bit vdd] \
+        [list pinv kb$bit $c mp$bit] [list pinv mp$bit b3$bit vdd] [list pinv kbb$bit kb$bit vdd]]
 }
 
-lappend rows [list [list psub vss 0 [concat [drive_nfets 0] [drive_nfets 1] | \
-    [drive_nfets 2] [drive_nfets 3] \
-    {{porn rst pc vss} {nmin rstb rst vss} {nmin vgr rst vss} {nbank2 outp rst outn} {nbank2 outp rst outn}
+lappend rows [list [list psub vss 0 [concat [drive_nfets 0] | [drive_nfets 1]]]]
+lappend rows [list [list nwell vdd 0 [concat [drive_pfets 0] | [drive_pfets 1]]]]
+
+lappend rows [list [list psub vss 0 [concat [drive_nfets 2] | [drive_nfets 3] \
+    {{nmin rstb rst vss} {nmin vgr rst vss} {nbank2 outp rst outn} {nbank2 outp rst outn}
     {nreturn outp rst svp} {nreturn outn rst svn}}]]]
 
-lappend rows [list [list nwell vdd 0 [concat [drive_pfets 0] [drive_pfets 1] | \
-    [drive_pfets 2] [drive_pfets 3] \
-    {{pcharge pc pb vdd} {porp rst pc vdd} {pinv rstb rst vdd} {pbank2 outp rstb outn} {pbank2 outp rstb outn}
+lappend rows [list [list nwell vdd 0 [concat [drive_pfets 2] | [drive_pfets 3] \
+    {{pinv rstb rst vdd} {pbank2 outp rstb outn} {pbank2 outp rstb outn}
     {preturn outp rstb svp} {preturn outn rstb svn}}]]]
 
 # pseudo-resistors and their replica
@@ -534,12 +547,14 @@ for {set k 0} {$k < $rows_count} {incr k} {
 # mirrored onto x = -u for the P half, so both halves match line for line.
 # Along u: the fixed units' column, then one cluster a bit. A cluster has its
 # nfets in a substrate ring and its pfets in an n-well ring, in the order inp,
-# summing nfet, plate, return nfet, outp, outp, return pfet, plate, summing
-# pfet, inp, so its plate meets only its own switches. Each bit's units stand
-# in one column above its cluster. Between the rows and the columns lie, from
-# the bottom, the summing-node bus, the switches, the plate joints and the
-# output bus. Every gate is driven from below by an m4 spine that crosses the
-# summing-node bus at right angles.
+# summing nfet, top plate, top park nfet, cms, bottom park nfet, bottom plate,
+# output nfet, outp, outp, output pfet, bottom plate, bottom park pfet, cms,
+# top park pfet, top plate, summing pfet, inp, so each plate meets only its
+# own switches and neighbours share a net. Each bit's units stand in one
+# column above its cluster. Between the rows and the columns lie, from the
+# bottom, the summing-node bus, the switches, the cms line, the top-plate
+# joints, the bottom-plate joints and the output bus. Every gate is driven
+# from below by an m4 spine that crosses the summing-node bus at right angles.
 #
 # bit  summing nfet  summing pfet  units
 set bits {
@@ -586,11 +601,23 @@ proc column {u y_bottom count s} {
 
 set y_inp   [expr {$channels_top + 2.0}]
 set y_row   [expr {$y_inp + 5.0}]
-set y_joint [expr {$y_row + $ring_half + 1.2}]
-set y_out   [expr {$y_joint + 2.0}]
+set y_cms   [expr {$y_row + $ring_half + 1.2}]
+set y_joint [expr {$y_cms + 1.2}]
+set y_pa    [expr {$y_joint + 1.2}]
+set y_out   [expr {$y_pa + 1.2}]
 set y_caps  [expr {$y_out + 1.5}]
 set dx_n    0.22
 set dx_p    0.32
+set pitch_n 1.43
+set pitch_p 1.99
+
+# A terminal's m2 stub from the row up to its m3 line at y.
+proc up_stub {x y} {
+    global y_row
+    via1 $x $y_row ns
+    rect m2 [expr {$x - 0.13}] $y_row [expr {$x + 0.13}] $y
+    via2 $x $y
+}
 
 foreach {s inp out} {-1 inp outp 1 inn outn} {
     # fixed units, their summing-node strap down to the bus
@@ -603,25 +630,31 @@ foreach {s inp out} {-1 inp outp 1 inn outn} {
     rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_out - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$top + 1.18}]
     via3 [expr {$s * $u_strip}] $y_out
     set out_first $u_strip
+    set cms_first {}
 
     set u0 [expr {$fixed_u + 2.5}]
     foreach {bit nsum psum count} $bits {
-        set u_a [expr {$u0 + 1.265}]
-        set u_b [expr {$u_a + 1.43}]
-        set u1  [expr {$u0 + 3.96 + $well_gap}]
-        set u_c [expr {$u1 + 1.545}]
-        set u_d [expr {$u_c + 1.99}]
-        set u_end [expr {$u1 + 5.08}]
+        # nfets from the centre: summing, top park, bottom park, output
+        set u_n {}
+        for {set k 0} {$k < 4} {incr k} {lappend u_n [expr {$u0 + 1.265 + $k * $pitch_n}]}
+        set n_end [expr {$u0 + 3.96 + 2 * $pitch_n}]
+        set u1 [expr {$n_end + $well_gap}]
+        # pfets from the centre: output, bottom park, top park, summing
+        set u_p {}
+        for {set k 0} {$k < 4} {incr k} {lappend u_p [expr {$u1 + 1.545 + $k * $pitch_p}]}
+        set u_end [expr {$u1 + 5.08 + 2 * $pitch_p}]
 
         # switches, each unit drawn with its inner terminal toward the centre
-        foreach {unit u gate} [list $nsum $u_a on$bit nreturn $u_b ro$bit preturn $u_c rob$bit $psum $u_d onb$bit] {
+        foreach unit [list $nsum nreturn nreturn $nsum $psum preturn preturn $psum] \
+                u [concat $u_n $u_p] \
+                gate [list on$bit kb$bit ka$bit ao$bit aob$bit kab$bit kbb$bit onb$bit] {
             place u_$unit [expr {$s * $u}] $y_row [expr {$s < 0}]
             lassign [dict get $size $unit] w l pfet
             set pad [expr {$w / 2.0 + ($pfet ? 0.32 : 0.275)}]
             set y [stack [expr {$s * $u}] [expr {$y_row - $pad}]]
             lappend spines [list $gate [expr {$s * $u}] $y fixed]
         }
-        ring psub $u0 [expr {$u0 + 3.96}] [expr {$y_row - $ring_half}] [expr {$y_row + $ring_half}] $s
+        ring psub $u0 $n_end [expr {$y_row - $ring_half}] [expr {$y_row + $ring_half}] $s
         ring nwell $u1 $u_end [expr {$y_row - $ring_half}] [expr {$y_row + $ring_half}] $s
         foreach {u y} [list [expr {$u0 + 1.98}] [expr {$y_row - $ring_half}] \
                 [expr {$u1 + 2.54}] [expr {$y_row + $ring_half}]] {
@@ -630,7 +663,7 @@ foreach {s inp out} {-1 inp outp 1 inn outn} {
         }
 
         # summing-node terminals down to the bus
-        foreach {u outward} [list [expr {$u_a - $dx_n}] -1 [expr {$u_d + $dx_p}] 1] {
+        foreach {u outward} [list [expr {[lindex $u_n 0] - $dx_n}] -1 [expr {[lindex $u_p 3] + $dx_p}] 1] {
             set x [expr {$s * $u}]
             set x_down [expr {$s * ($u + $outward * 0.3)}]
             via1 $x $y_row ns
@@ -638,35 +671,45 @@ foreach {s inp out} {-1 inp outp 1 inn outn} {
             rect m2 [expr {$x_down - 0.13}] $y_inp [expr {$x_down + 0.13}] $y_row
             via2 $x_down $y_inp
         }
-        set inp_last [expr {$u_d + $dx_p + 0.3}]
+        set inp_last [expr {[lindex $u_p 3] + $dx_p + 0.3}]
 
         # output terminals up to the output bus
-        foreach u [list [expr {$u_b + $dx_n}] [expr {$u_c - $dx_p}]] {
-            set x [expr {$s * $u}]
-            via1 $x $y_row ns
-            rect m2 [expr {$x - 0.13}] $y_row [expr {$x + 0.13}] $y_out
-            via2 $x $y_out
+        foreach u [list [expr {[lindex $u_n 3] + $dx_n}] [expr {[lindex $u_p 0] - $dx_p}]] {
+            up_stub [expr {$s * $u}] $y_out
         }
 
-        # plate, joined between its two pairs and up to its column
-        set u_p1 [expr {($u_a + $u_b) / 2.0}]
-        set u_p2 [expr {($u_c + $u_d) / 2.0}]
-        foreach {u_left u_right u_mid} [list [expr {$u_a + $dx_n}] [expr {$u_b - $dx_n}] $u_p1 \
-                [expr {$u_c + $dx_p}] [expr {$u_d - $dx_p}] $u_p2] {
-            rect m1 [expr {$s * $u_left}] [expr {$y_row - 0.15}] [expr {$s * $u_right}] [expr {$y_row + 0.15}]
-            set x [expr {$s * $u_mid}]
-            via1 $x $y_row ns
-            rect m2 [expr {$x - 0.13}] $y_row [expr {$x + 0.13}] $y_joint
-            via2 $x $y_joint
+        # terminals shared by neighbours, joined in m1 and taken up to their
+        # lines: top plate, cms and bottom plate among the nfets, bottom
+        # plate, cms and top plate among the pfets
+        set mids {}
+        foreach {list dx nets} [list $u_n $dx_n {pb cms pa} $u_p $dx_p {pa cms pb}] {
+            foreach k {0 1 2} net $nets {
+                set u_left [lindex $list $k]
+                set u_right [lindex $list [expr {$k + 1}]]
+                rect m1 [expr {$s * ($u_left + $dx)}] [expr {$y_row - 0.15}] [expr {$s * ($u_right - $dx)}] [expr {$y_row + 0.15}]
+                set u_mid [expr {($u_left + $u_right) / 2.0}]
+                dict lappend mids $net $u_mid
+                up_stub [expr {$s * $u_mid}] [set y_[dict get {pb joint cms cms pa pa} $net]]
+            }
         }
+        lassign [dict get $mids pb] u_p1 u_p2
+        lassign [dict get $mids pa] u_a1 u_a2
+        lassign [dict get $mids cms] u_c1 u_c2
+        if {$cms_first eq {}} {set cms_first $u_c1}
+
+        # top plate: its line, and a strap up to its column's top plates
         rect m3 [expr {$s * $u_p1}] [expr {$y_joint - 0.21}] [expr {$s * $u_p2}] [expr {$y_joint + 0.21}]
         via3 [expr {$s * $u_p2}] $y_joint
         set u_col [expr {$u_p2 + 0.73}]
         set top [column $u_col $y_caps $count $s]
         rect m4 [expr {$s * ($u_p2 - 0.5)}] $y_joint [expr {$s * ($u_p2 + 0.5)}] [expr {$y_caps + 0.395}]
+
+        # bottom plate: its line out to the column's bottom-plate strip, which
+        # crosses the output bus without a via
         set u_strip [expr {$u_col + 1.71}]
-        rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_out - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$top + 1.18}]
-        via3 [expr {$s * $u_strip}] $y_out
+        rect m3 [expr {$s * $u_a1}] [expr {$y_pa - 0.21}] [expr {$s * ($u_strip + 0.24)}] [expr {$y_pa + 0.21}]
+        rect m4 [expr {$s * ($u_strip - 0.24)}] [expr {$y_pa - 0.2}] [expr {$s * ($u_strip + 0.24)}] [expr {$top + 1.18}]
+        via3 [expr {$s * $u_strip}] $y_pa
 
         set u0 [expr {$u_end + $well_gap}]
     }
@@ -697,7 +740,10 @@ foreach {s inp out} {-1 inp outp 1 inn outn} {
     via3 [expr {$s * $u_drop}] $y_out
     lappend spines [list $out [expr {$s * $u_drop}] $y_inp fixed]
 
-    # buses
+    # buses: summing node, output, and cms from the first cluster out to the
+    # sense capacitor's strap
+    rect m3 [expr {$s * $cms_first}] [expr {$y_cms - 0.21}] [expr {$s * ($u_top + 0.2)}] [expr {$y_cms + 0.21}]
+    via3 [expr {$s * $u_top}] $y_cms
     rect m3 [expr {$s * ($u_strap - 0.16)}] [expr {$y_inp - 0.21}] [expr {$s * ($inp_last + 0.13)}] [expr {$y_inp + 0.21}]
     rect m3 [expr {$s * ($out_first - 0.24)}] [expr {$y_out - 0.21}] [expr {$s * ($u_sense + 2.81)}] [expr {$y_out + 0.21}]
 }
@@ -724,11 +770,14 @@ foreach cap $singles {
 # add their gate, strap and rail spines here, but never a plate, which each
 # block joins inside its own cluster.
 proc clear {net x y1 y2} {
-    global taken quiet
+    global taken quiet blocker
     foreach span $taken {
         lassign $span other xo ya yb
         set apart [expr {$net in $quiet || $other in $quiet ? 3.0 : 1.0}]
-        if {abs($x - $xo) < $apart && $y1 < $yb + 0.5 && $y2 > $ya - 0.5} {return 0}
+        if {abs($x - $xo) < $apart && $y1 < $yb + 0.5 && $y2 > $ya - 0.5} {
+            set blocker $span
+            return 0
+        }
     }
     return 1
 }
@@ -748,7 +797,7 @@ foreach spine $spines {
             expr {abs($a - $y) < abs($b - $y) ? -1 : 1}}} $y] [dict get $reach $net]] 0]
     }
     set span [list $net $x [expr {min($y, $near)}] [expr {max($y, $near)}]]
-    if {![clear {*}$span]} {error "the $net spine at x = $x meets another"}
+    if {![clear {*}$span]} {error "the $net spine at x = $x, y [lrange $span 2 3], meets $blocker"}
     lappend taken $span
     dict lappend drawn $net [lrange $span 1 end]
 }
