@@ -279,33 +279,40 @@ xq3np  cms   kab3  pan3  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 
 * ----------------------------------------------------------------------------
 * tia_switch    Four-phase drive and parking of one bank bit
 * ----------------------------------------------------------------------------
-* b1, b2 and b3 are the bit through three delay stages: about 1 ns, 13 to 32
-* ns and 1 ns over the corners. From the four, each plate's two gates are
-* break-before-make and the plates move in order:
+* b1, b2 and b3 are the bit through three delay stages. From the four, each
+* plate's two gates are break-before-make and the plates move in order:
 *   bit rising:  pb leaves the park (b0), pb meets the summing node (b1),
 *                pa leaves the park (b2), pa meets the output (b3);
 *   bit falling: pa leaves the output (b0), pa meets the park (b1),
 *                pb leaves the summing node (b2), pb meets the park (b3).
 * So on = b1 or b2, ao = b0 and b3, the pa park = not (b1 and b2) and the pb
-* park = not (b0 or b3). The long stage between pa reaching the park and pb
-* leaving the summing node lets the TIA settle the kick that pa's move gives
-* the summing node, so pb leaves with no more than the summing node's own
-* swing.
+* park = not (b0 or b3). The middle stage is fast on a rising bit and slow on
+* a falling one (tt, ss_cold, ff_hot, schematic): a rising bit's plates reach
+* the output 11, 14 and 11 ns after its edge, and a falling bit's top plate
+* leaves 44, 76 and 32 ns after it. Every plate that moves on a code step
+* with or against the swing kicks the summing node, so a falling bit's top
+* plate leaves only after its own bottom plate has reached the park and after
+* every rising bit has reached the output, and the TIA has settled both
+* kicks; it then takes no more than the summing node's own swing.
 .subckt tia_switch bit pbp pbn prk on onb ao aob ka kab vdd vss
 
-* delay stages, each a slow inverter and a restoring one
-xd1n  s1    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long devices set about 1 ns
-xd1p  s1    bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26   $ half the length, rise and fall alike
+* delay stages, each a slow inverter into gate loads and a restoring one
+xd1n  s1    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long devices into gate loads set 4 to 12 ns
+xd1p  s1    bit   vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26   $ half the length of the nfet for a similar rise
+xc1n  vss   s1    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58   $ nfet and pfet gate loads, so the load holds over the swing
+xc1p  vdd   s1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe1n  b1    s1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xe1p  b1    s1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd2n  s2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2p  s2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
-xc2n  vss   s2    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gate loads, nfet and pfet, so the load holds over the swing: 13 ns or more
+xd2n  s2    b1    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42   $ short: a rising bit reaches the output within 11 to 15 ns
+xd2p  s2    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=4    ad=0.24 as=0.24 pd=2.26 ps=2.26   $ long: a falling bit waits 27 to 65 ns before its top plate leaves
+xc2n  vss   s2    vss   vss  sky130_fd_pr__nfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four times the load
 xc2p  vdd   s2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xe2n  b2    s2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xe2p  b2    s2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd3n  s3    b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd3p  s3    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc3n  vss   s3    vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3p  vdd   s3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xe3n  b3    s3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xe3p  b3    s3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -325,21 +332,23 @@ xh2p  aob   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xh3n  ao    aob   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xh3p  ao    aob   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ drives four switch gates
 
-* pa park, not (b1 and b2)
-xk1n  ka    b1    kn1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk2n  kn1   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pa park, not (b1 and b2), driven like the enables above: each enable line
+* carries 60 to 100 fF of wiring in the drawn core, and a slow edge there would
+* let a plate's two gates overlap
+xk1n  ka    b1    kn1   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xk2n  kn1   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xk1p  ka    b1    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xk2p  ka    b2    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xk3n  kab   ka    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk3p  kab   ka    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xk3n  kab   ka    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xk3p  kab   ka    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * pb park, not (b0 or b3)
-xm1p  kb    bit   mp1   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm2p  mp1   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm1n  kb    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm2n  kb    b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm3n  kbb   kb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm3p  kbb   kb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm1p  kb    bit   mp1   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm2p  mp1   b3    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm1n  kb    bit   vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm2n  kb    b3    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm3n  kbb   kb    vss   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm3p  kbb   kb    vdd   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * top-plate parks, minimum size: they carry only the charge of the summing
 * node's swing, and what they inject lands on the top plate

@@ -193,7 +193,7 @@ The transimpedance falls by 0.44 to 1.78 dB a code at every corner, as the follo
 The TIA core (folded cascode, CMFB, feedback bank with its switches, pseudo-resistors and servo) is
 drawn by `layout/tia_core.tcl` from the kit's device generators, 142.6 by 559.2 um. It is DRC clean
 in KLayout and Magic and matches its schematic in netgen. Each half's feedback bank is drawn apart
-from the device rows, one column of units a bit above a cluster of its own four switches, and the
+from the device rows, one column of units a bit above a cluster of its own eight switches, and the
 halves are mirror images line for line. The code-0 parasitic feedback is 6.6 fF a half in the
 extraction of `signoff run signoff/tia.toml` (2026-12-23). The other
 blocks are not drawn.

@@ -52,7 +52,8 @@ The first round found the following faults in the plan.
        change on one clock edge.
      - ``tia_codestep`` (summing-node common mode at most 20 mV a step, up and down; 8.3 to
        11.6 mV over the corners on the extracted core);
-       ``loop_start``. Idle units are now shorted to their own output instead (section 6).
+       ``loop_start``. Idle units now have both plates parked on the output common mode
+       (section 6).
    * - R3
      - serious
      - The full-wave peak detector reads low by a PTAT deficit (about 50 mV at 27 C), so a
@@ -340,12 +341,17 @@ core (``signoff sim``, no mismatch, 2026-12-23).
 
 The repairs were built with four departures from the plan.
 
-* Idle bank units are shorted to their own output instead of parked on the common-mode
-  reference. A unit parked on a fixed level holds the output's instantaneous swing and brings it
-  into the summing node when it is switched in. A shorted unit holds no charge, so switching it
-  in moves only its plate parasitic's charge. A unit switched out takes its share of the
-  instantaneous swing with it (up to Cu/(Cf - Cu) of the peak) whichever level it is parked on.
-  The pseudo-resistors of the fourth departure clear that within a few us.
+* Each bank unit is switched on both plates instead of hanging from its output, and an idle
+  unit has both plates parked on the output common-mode sense node (cms) instead of one plate on
+  the common-mode reference. A unit parked on a fixed level holds the output's instantaneous
+  swing and brings it into the summing node when it is switched in, and a unit that hangs from
+  its output takes its share of the swing (up to Cu/(Cf - Cu) of the peak) off the summing node
+  when it is switched out. Three delay stages per bit order the plates: a unit going in joins
+  the summing node uncharged before its bottom plate meets the output, and a unit going out
+  moves its bottom plate to cms, waits 13 to 32 ns for the TIA to settle, and then takes its top
+  plate off with only the summing node's own swing (Design failures, notes 74 and 75). The idle
+  plates no longer add to the feedback at code 0. An earlier form of this departure shorted
+  each idle unit to its own output, which fixed the switch-in but not the switch-out.
 * The CMFB senses the output common mode through equal resistors bridged by capacitors, and
   trims 30 uA of each folding source while a cascoded diode sets the other 70 uA. The CMFB
   diodes are cascoded alike. The sense carries no differential swing, so it cannot rectify it.

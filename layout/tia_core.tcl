@@ -19,7 +19,9 @@ set units {
     porn        nfet_01v8                      0.42    2
     nmin        nfet_01v8                      0.42    0.15
     nslow       nfet_01v8                      0.42    4
+    nmid        nfet_01v8                      0.42    0.5
     mcapn       nfet_01v8                      4       4
+    mcap2n      nfet_01v8                      2       2
     nlogic      nfet_01v8                      0.84    0.15
     nreturn     nfet_01v8_lvt                  0.42    0.15
     nbank1      nfet_01v8_lvt                  1       0.15
@@ -33,7 +35,9 @@ set units {
     porp        pfet_01v8                      0.42    2
     pinv        pfet_01v8                      0.84    0.15
     pslow       pfet_01v8                      0.84    2
+    plong       pfet_01v8                      0.84    4
     mcapp       pfet_01v8                      4       4
+    mcap2p      pfet_01v8                      2       2
     pdrive      pfet_01v8                      1.68    0.15
     preturn     pfet_01v8_lvt                  0.42    0.35
     pbank1      pfet_01v8_lvt                  1       0.35
@@ -146,27 +150,27 @@ lappend rows {
     }}
 }
 
-# bank switch drive, twenty devices of each kind a bit: three delay stages
+# bank switch drive, twenty-one devices of each kind a bit: three delay stages
 # (b1, b2, b3) and the four enables of tia_switch
 proc drive_nfets {bit} {
     set c code$bit
-    return [list [list nslow s1$bit $c vss] [list nmin b1$bit s1$bit vss] \
-        [list nslow s2$bit b1$bit vss] [list mcapn vss s2$bit vss] [list nmin b2$bit s2$bit vss] \
-        [list nslow s3$bit b2$bit vss] [list nmin b3$bit s3$bit vss] \
+    return [list [list nslow s1$bit $c vss] [list mcap2n vss s1$bit vss] [list nmin b1$bit s1$bit vss] \
+        [list nmid s2$bit b1$bit vss] [list mcapn vss s2$bit vss] [list nmin b2$bit s2$bit vss] \
+        [list nslow s3$bit b2$bit vss] [list mcap2n vss s3$bit vss] [list nmin b3$bit s3$bit vss] \
         [list nlogic onb$bit b1$bit vss] [list nlogic onb$bit b2$bit vss] [list nlogic on$bit onb$bit vss] \
         [list nlogic aob$bit $c hn$bit] [list nlogic hn$bit b3$bit vss] [list nlogic ao$bit aob$bit vss] \
-        [list nmin ka$bit b1$bit kn$bit] [list nmin kn$bit b2$bit vss] [list nmin kab$bit ka$bit vss] \
-        [list nmin kb$bit $c vss] [list nmin kb$bit b3$bit vss] [list nmin kbb$bit kb$bit vss]]
+        [list nlogic ka$bit b1$bit kn$bit] [list nlogic kn$bit b2$bit vss] [list nlogic kab$bit ka$bit vss] \
+        [list nlogic kb$bit $c vss] [list nlogic kb$bit b3$bit vss] [list nlogic kbb$bit kb$bit vss]]
 }
 proc drive_pfets {bit} {
     set c code$bit
-    return [list [list pslow s1$bit $c vdd] [list pinv b1$bit s1$bit vdd] \
-        [list pslow s2$bit b1$bit vdd] [list mcapp vdd s2$bit vdd] [list pinv b2$bit s2$bit vdd] \
-        [list pslow s3$bit b2$bit vdd] [list pinv b3$bit s3$bit vdd] \
+    return [list [list pslow s1$bit $c vdd] [list mcap2p vdd s1$bit vdd] [list pinv b1$bit s1$bit vdd] \
+        [list plong s2$bit b1$bit vdd] [list mcapp vdd s2$bit vdd] [list pinv b2$bit s2$bit vdd] \
+        [list pslow s3$bit b2$bit vdd] [list mcap2p vdd s3$bit vdd] [list pinv b3$bit s3$bit vdd] \
         [list pdrive onb$bit b1$bit gp$bit] [list pdrive gp$bit b2$bit vdd] [list pdrive on$bit onb$bit vdd] \
         [list pinv aob$bit $c vdd] [list pinv aob$bit b3$bit vdd] [list pdrive ao$bit aob$bit vdd] \
-        [list pinv ka$bit b1$bit vdd] [list pinv ka$bit b2$bit vdd] [list pinv kab$bit ka$bit vdd] \
-        [list pinv kb$bit $c mp$bit] [list pinv mp$bit b3$bit vdd] [list pinv kbb$bit kb$bit vdd]]
+        [list pinv ka$bit b1$bit vdd] [list pinv ka$bit b2$bit vdd] [list pdrive kab$bit ka$bit vdd] \
+        [list pdrive kb$bit $c mp$bit] [list pdrive mp$bit b3$bit vdd] [list pdrive kbb$bit kb$bit vdd]]
 }
 
 lappend rows [list [list psub vss 0 [concat [drive_nfets 0] | [drive_nfets 1]]]]

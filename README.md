@@ -76,7 +76,7 @@ code each, so that lock cannot come before cycle 266 with the specification's ba
 The TIA core is drawn by `layout/tia_core.tcl` from the kit's device generators and signed off on
 its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an LVS match against
 `cells/tia_core.spice`. Each half's feedback bank is drawn apart from the device rows, one column
-of units a bit above a cluster of its own four switches, so no plate runs beside another plate,
+of units a bit above a cluster of its own eight switches, so no plate runs beside another plate,
 an output or a summing node. Its capacitance-only extraction replaces the schematic in
 `signoff/antler.toml`. In the extraction the code-0 parasitic feedback is 6.6 fF a half, against
 the 8 fF the design allows, and the halves match to 0.03 fF on every drive line (Design failures,
