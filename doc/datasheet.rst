@@ -191,12 +191,14 @@ The transimpedance falls by 0.44 to 1.78 dB a code at every corner, as the follo
 ---------
 
 The TIA core (folded cascode, CMFB, feedback bank with its switches, pseudo-resistors and servo) is
-drawn by `layout/tia_core.tcl` from the kit's device generators, 142.6 by 559.2 um. It is DRC clean
+drawn by `layout/tia_core.tcl` from the kit's device generators, 198.6 by 676.4 um. It is DRC clean
 in KLayout and Magic and matches its schematic in netgen. Each half's feedback bank is drawn apart
 from the device rows, one column of units a bit above a cluster of its own eight switches, and the
-halves are mirror images line for line. The code-0 parasitic feedback is 6.6 fF a half in the
-extraction of `signoff run signoff/tia.toml` (2026-12-23). The other
-blocks are not drawn.
+halves' feedback blocks are mirror images line for line. The reset lines rst and rstb, which switch
+once at power-up, couple 1.45 and 2.19 fF more into inn than into inp. Idle units have both plates parked on the output common
+mode, so the code-0 parasitic feedback is the direct coupling alone, 3.44 fF a half in the
+extraction of `signoff run signoff/tia.toml` (clean-clone CI on commit c12a6db, 2026-12-24). The
+other blocks are not drawn.
 
 .. image:: tia_layout.png
 

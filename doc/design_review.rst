@@ -347,10 +347,11 @@ The repairs were built with four departures from the plan.
   swing and brings it into the summing node when it is switched in, and a unit that hangs from
   its output takes its share of the swing (up to Cu/(Cf - Cu) of the peak) off the summing node
   when it is switched out. Three delay stages per bit order the plates: a unit going in joins
-  the summing node uncharged before its bottom plate meets the output, and a unit going out
-  moves its bottom plate to cms, waits 13 to 32 ns for the TIA to settle, and then takes its top
-  plate off with only the summing node's own swing (Design failures, notes 74 and 75). The idle
-  plates no longer add to the feedback at code 0. An earlier form of this departure shorted
+  the summing node uncharged before its bottom plate meets the output, within 11 to 14 ns of
+  the edge, and a unit going out moves its bottom plate to cms and takes its top plate off only
+  32 to 76 ns after the edge, once the TIA has settled the kicks of every plate that moved, so
+  the top plate takes only the summing node's own swing (Design failures, notes 74 to 76). The
+  idle plates no longer add to the feedback at code 0. An earlier form of this departure shorted
   each idle unit to its own output, which fixed the switch-in but not the switch-out.
 * The CMFB senses the output common mode through equal resistors bridged by capacitors, and
   trims 30 uA of each folding source while a cascoded diode sets the other 70 uA. The CMFB

@@ -12,7 +12,7 @@ schematic decks and then `signoff run signoff/antler.toml` in the work tree on 2
 TIA core). Note 62 quotes `signoff sim` runs of tia_ac and loop_start on 2026-12-23, each named
 in the note. Notes 64 to 73 quote `signoff sim` runs of 2026-12-23 without mismatch, on the
 extracted core unless a note says schematic, and copies of the benches for the trials. Notes 74
-and 75 quote `signoff sim` runs of 2026-12-24 without mismatch, on the schematic unless a note
+to 77 quote `signoff sim` runs of 2026-12-24 without mismatch, on the schematic unless a note
 says extracted, and copies of tia_stepoffset with more nodes saved for the probes. Figures marked as from a copy of a bench come from a
 run of that copy, which is not kept.
 
@@ -421,35 +421,61 @@ run of that copy, which is not kept.
     from 13.3 to 11.7 mV in the schematic (loop_start at ss_cold, code 9 there), so the
     pseudo-resistors alone do not set that time constant. tia_output_offset_rm100k stays open,
     with three attempts recorded (notes 68, 69 and this one).
-74. Bank switched on both plates (fourth attempt on tia_code_step_offset, and the fix). Note 66
-    shows that a unit hung from its output takes its share of the swing off the summing node when
-    it is switched out. Each unit now has a transmission gate on each plate: its bottom plate
-    meets the output, its top plate the summing node, and an idle unit has both plates parked on
-    one node, so it holds no charge. A bit going out first moves its bottom plate from the output
-    to the park while its top plate still belongs to the summing node, whose charge is kept, and
-    only then takes the top plate off. Three delay stages per bit order the four gates.
-    Runs of tia_stepoffset (schematic, peak -1) led to the drawn version. Parked on each half's
-    servo node (srp), the worst offset read 36.6 mV at tt, of opposite sign with peak 1, which
-    points to the bottom plates bringing their swing into the servo node's 0.4 pF. Parked on cms, where the
-    two halves' plates arrive from opposite sides of the swing and cancel, it read 15.5 mV; a
-    probe of the step from 8 to 7 showed the summing nodes still 10 mV apart from the kick of
-    the bottom plate's move when the top plate left, 4 ns later. With 13 to 32 ns between the
-    two moves it read 2.5 mV at tt and 10.4 mV at ss_cold; an earlier cut with four inverters to
-    a stage read 3.2 mV at ff_hot. Idle plates no longer hang on the outputs, so in the
-    extraction the code-0 transimpedance at ss_cold rose from 108.24 to 108.62 dBOhm
-    (signoff/tia.toml). The core grew from 142.6 by 559.2 um to 198.6 by 676.4 um, with 343
-    devices.
-75. Offset left by the summing node's own swing. With the switch-out sequenced (note 74), a top
-    plate leaves with the summing node's instantaneous swing against the park, about 10 mV
-    differential at ss_cold, so a step leaves up to the unit over the remaining feedback times that
+74. Bank switched on both plates (fourth attempt on tia_code_step_offset). Note 66 shows that a unit
+    hung from its output takes its share of the swing off the summing node when it is switched out.
+    Each unit now has a transmission gate on each plate: its bottom plate meets the output, its top
+    plate the summing node, and an idle unit has both plates parked on one node, so it holds no
+    charge. A bit going out first moves its bottom plate from the output to the park while its top
+    plate still belongs to the summing node, whose charge is kept, and only then takes the top plate
+    off. Three delay stages per bit order the four gates. Runs of tia_stepoffset (schematic, peak
+    -1) led to the drawn version. Parked on each half's servo node (srp), the worst offset read 36.6
+    mV at tt, of opposite sign with peak 1, which points to the bottom plates bringing their swing
+    into the servo node's 0.4 pF. Parked on cms, where the two halves' plates arrive from opposite
+    sides of the swing and cancel, it read 15.5 mV; a probe of the step from 8 to 7 showed the
+    summing nodes still 10 mV apart from the kick of the bottom plate's move when the top plate
+    left, 4 ns later. With 13 to 32 ns between the two moves it read 2.5 mV at tt and 10.4 mV at
+    ss_cold. Idle plates no longer hang on the outputs, so in the extraction the code-0 parasitic
+    feedback is the 3.4 fF of direct coupling a half, against 6.6 fF before, and the code-0
+    transimpedance at ss_cold rose from 108.24 to 108.62 dBOhm (signoff/tia.toml, 2026-12-24). The
+    core grew from 142.6 by 559.2 um to 198.6 by 676.4 um, with 343 devices (LVS). Note 76 gives the
+    drawn version's figures.
+75. Offset left by the summing node's own swing. With the switch-out ordered (note 74), a top plate
+    leaves with the summing node's instantaneous swing against the park, about 10 mV differential at
+    ss_cold in the schematic, so a step leaves up to the unit over the remaining feedback times that
     swing: 2.5 mV at ss_cold for bit 2 going out at code 12 (tia_stepoffset, schematic), where 40 fF
     times 10 mV over 150 fF predicts 2.7 mV. In tia_stepoffset every step falls at the same phase,
     so the steps of the downward sweep add: at ss_cold a probe of the whole sweep shows the offset
     falling by only 0.2 to 1.8 mV in the 1.6 us between steps, and it reaches -10.4 mV after the
-    step from 4 to 3. Two trials did not lower it. Bottom-plate parks sized like the bit's switches
-    read 12.8 mV at ss_cold and 5.4 at tt: with the minimum-size park the bottom plates of bit 3
-    were still 8 mV apart when the top plates left (probe, ss_cold, step from 8 to 7), which
-    cancelled part of the summing nodes' 10 mV. Twice the pseudo-resistors' W/L read 11.0 mV at
-    ss_cold and 2.8 at tt, with the sweep's offsets within 0.7 mV of the unchanged ones. A top plate
-    that left through a resistance well above its unit's reactance at 10 MHz would take the summing
-    node's mean instead of its swing; that is not built.
+    step from 4 to 3. Trials that did not lower it (schematic, worst at ss_cold and tt): bottom-
+    plate parks sized like the bit's switches, 12.8 and 5.4 mV, since with the minimum-size park the
+    bottom plates of bit 3 were still 8 mV apart when the top plates left (probe, step from 8 to 7),
+    which cancelled part of the summing nodes' 10 mV; twice the pseudo-resistors' W/L, 11.0 and 2.8
+    mV; pseudo-resistors and replica of pfet_01v8_lvt, 25.9 and 8.4 mV; half the pseudo-resistors'
+    W/L, 10.1 and 2.3 mV. None is kept. A top plate that left through a resistance well above its
+    unit's reactance at 10 MHz would take the summing node's mean instead of its swing; that is not
+    built.
+76. Step offsets of the drawn two-plate bank. The first drawing read 14.2 to 21.9 mV at every corner
+    (the tia_stepoffset runs of a `signoff run signoff/antler.toml` in the work tree of commit
+    5ee59ec, 2026-12-24, extracted, stopped before its end). A probe of its step from 7 to 8 at tt
+    (copy of tia_stepoffset, extracted) showed the top plates of bits 0 to 2 leaving at 36 to 38 ns,
+    just as bit 3's bottom plate reached the output and kicked the summing nodes 30 mV apart: the
+    middle delay stage is slower on a falling bit, so a falling bit's switch-out met a rising bit's
+    switch-in. Driving the park gates like the other enables (each enable line carries 60 to 100 fF
+    of wiring) and 4 to 12 ns short stages left it at 17.8 mV at tt and 20.9 at ff_hot. The middle
+    stage is now fast on a rising bit and slow on a falling one, so a rising bit reaches the output
+    11 to 14 ns after the edge and a falling bit's top plate leaves 32 to 76 ns after it (schematic
+    delay chain). tia_stepoffset then reads 4.0 mV at tt, 13.5 at ss_cold and 13.7 at ff_hot
+    (`signoff sim`, extracted), and 6.0 mV at ss_cold on the schematic. At ss_cold and ff_hot the
+    steps with bits going out leave 4 to 8 mV each, with the sign of the swing's phase when the top
+    plate leaves, and the sweep adds them as in note 75. loop_start at Rm 100 kOhm and tt reads 1.4
+    mV of output offset after lock at 235.5 cycles (`signoff sim`, extracted). tia_code_step_offset
+    stays open.
+77. Split figure in the model's log. In the clean-clone CI on commit c12a6db (2026-12-24) loop_model
+    at ff_hot stopped on a missing zt_ohm_11: ngspice's notes on gmin stepping, written to stderr,
+    landed in the middle of the echoed line in the log that both streams shared. model/spice.py now
+    writes stderr to a file of its own and looks for errors in both. The same run read
+    tia_output_offset at 10.77, 11.19 and 10.03 mV for mismatch sample 1 at tt, ss_cold and ff_hot,
+    against 7.1 mV at most in the work-tree run of commit 5ee59ec, with no code step at ss_cold: the
+    added devices of the bank's drive take other fixed-seed draws, and this draw falls in the tail
+    that the 100-sample start-up showed (5 of 100 samples at 10.0 to 11.25 mV, doc/sweeps.rst). Its
+    cause within the core is not worked out; the row stands in signoff/pending.

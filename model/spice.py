@@ -71,14 +71,17 @@ def run_deck(deck, names, workdir, header, netlist, levels):
     stem = Path(deck).stem
     path = workdir / f"{stem}.sp"
     path.write_text(build_deck(deck, header, netlist, levels))
+    # ngspice's notes on stderr land mid-line in a shared log and split the
+    # printed figures (Design failures, note 77), so the streams are kept apart.
     log = workdir / f"{stem}.log"
-    with open(log, "w") as out:
+    err = workdir / f"{stem}.err"
+    with open(log, "w") as out, open(err, "w") as notes:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                stderr=notes, env=dict(os.environ, OMP_NUM_THREADS="1"))
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {path}")
-    for line in text.splitlines():
+    for line in text.splitlines() + err.read_text(errors="replace").splitlines():
         if re.match(r"^\s*error", line, re.IGNORECASE):
             raise SpiceError(f"{path.name}: {line.strip()}")
     return read_figures(text, names)

@@ -75,12 +75,15 @@ code each, so that lock cannot come before cycle 266 with the specification's ba
 
 The TIA core is drawn by `layout/tia_core.tcl` from the kit's device generators and signed off on
 its own in `signoff/tia.toml`, with zero DRC errors in KLayout and Magic and an LVS match against
-`cells/tia_core.spice`. Each half's feedback bank is drawn apart from the device rows, one column
-of units a bit above a cluster of its own eight switches, so no plate runs beside another plate,
-an output or a summing node. Its capacitance-only extraction replaces the schematic in
-`signoff/antler.toml`. In the extraction the code-0 parasitic feedback is 6.6 fF a half, against
-the 8 fF the design allows, and the halves match to 0.03 fF on every drive line (Design failures,
-note 63).
+`cells/tia_core.spice`. Each half's feedback bank is drawn apart from the device rows, one column of
+units a bit above a cluster of its own eight switches, so no top plate runs beside an output or
+another bit's plate. Its capacitance-only extraction replaces the schematic in
+`signoff/antler.toml`. Idle units are parked on both plates, so in the extraction the code-0
+parasitic feedback is only the direct coupling, 3.44 fF a half against the 8 fF the design allows.
+The bank's drive lines (on, onb, ao, aob, ka and kab of each bit) couple alike into both summing
+nodes to 0.08 fF; the reset lines do not, with 0.65 and 0.55 fF from rst and rstb into inp against
+2.10 and 2.74 fF into inn (2.31 and 1.48 fF in the earlier drawing), and they switch only once, at
+power-up (Design failures, notes 63 and 74).
 
 ## 2. Use
 
