@@ -128,13 +128,17 @@ The logic and flow rows have no corner and are listed under tt. model_agreement 
 model's loop phase at 10 MHz with the loop_model bench's own open-loop run of the whole chain, at
 codes 0 and 15.
 
-Three project rows are not met and are listed as such in the sign-off (extracted TIA, clean-clone
-CI on commit fc5c59f). A code step at the peak of the swing leaves up to 202 mV of output offset 16
-clocks later (tia_code_step_offset, against 10 mV), because a unit switched out takes its share of
-the swing off the summing node. At Rm 100 kOhm the loop does not lock at ff_hot within the 27 us
-run, and a 34 us `signoff sim` run locks only after 283.5 cycles (against 250), since the
-calibrator moves the code by one a check and ff_hot needs at least twelve steps there. The output
-offset after lock at Rm 100 kOhm reads up to 48.5 mV.
+Three rows are not met and are listed as such in the sign-off (extracted TIA, clean-clone CI on
+commit 2f25fe9, 2026-12-24). A code step at the peak of the swing leaves up to 13.7 mV of output
+offset 16 clocks later at ff_hot and 13.5 mV at ss_cold (4.0 mV at tt; tia_code_step_offset, against
+10 mV): each bank unit is switched on both plates and leaves the summing node only after the TIA has
+settled, but it still takes the summing node's own swing at that instant, and the bench's steps, all
+at one phase, add up. At Rm 100 kOhm the loop does not lock at ff_hot within the 27 us run (283.5
+cycles over 34 us on the earlier bank, against 250), since the calibrator moves the code by one a
+check and ff_hot needs at least twelve steps there; the output offset after lock at Rm 100 kOhm is
+0.8 to 1.4 mV. At Rm 300 kOhm one of the four fixed-seed mismatch samples reads 10.0 to 11.2 mV of
+output offset after lock at every corner (tia_output_offset, against 10 mV), the tail that the
+100-sample start-up also showed.
 
 5. Calibration
 --------------
@@ -174,16 +178,16 @@ high Q therefore needs its settle set by the SoC.
 6. Start-up
 -----------
 
-From a 1 us supply ramp at Rm 300 kOhm and Q 20 the loop oscillates and locks in 91.5 to 120.5
-cycles over the three corners and four mismatch samples each (clean-clone CI on commit fc5c59f,
-extracted TIA), at 0.519 to 0.655 Vppd, against 150
+From a 1 us supply ramp at Rm 300 kOhm and Q 20 the loop oscillates and locks in 92.5 to 123.5
+cycles over the three corners and four mismatch samples each (clean-clone CI on commit 2f25fe9,
+extracted TIA), at 0.501 to 0.597 Vppd, against 150
 cycles and 0.4 to 0.7 Vppd. Over 100 mismatch samples at tt every sample locked, in 79.5 to 122.5
 cycles, with the calibrator as it was before its flag rules and settle input were added (Sweeps
 outside CI, section 2). That sweep has not been run on the revised calibrator. The figure below shows the TIA output and the code at tt.
 
 .. image:: startup.png
 
-The transimpedance falls by 0.44 to 1.78 dB a code at every corner, as the following figure shows.
+The transimpedance falls by 0.45 to 1.94 dB a code at every corner, as the following figure shows.
 
 .. image:: transimpedance.png
 
@@ -197,7 +201,7 @@ from the device rows, one column of units a bit above a cluster of its own eight
 halves' feedback blocks are mirror images line for line. The reset lines rst and rstb, which switch
 once at power-up, couple 1.45 and 2.19 fF more into inn than into inp. Idle units have both plates parked on the output common
 mode, so the code-0 parasitic feedback is the direct coupling alone, 3.44 fF a half in the
-extraction of `signoff run signoff/tia.toml` (clean-clone CI on commit c12a6db, 2026-12-24). The
+extraction of `signoff run signoff/tia.toml` (clean-clone CI on commit 2f25fe9, 2026-12-24). The
 other blocks are not drawn.
 
 .. image:: tia_layout.png
@@ -210,7 +214,8 @@ the TIA's .noise at 10 MHz and the motional resistors' thermal noise, with the l
 resonator behind the limiter's output impedance. The estimate leaves out the limiter, the
 detector, the bias and any upconverted flicker noise, and the Allan deviation counts the white
 frequency noise alone, so both are lower bounds. The table gives the estimate at Rm 300 kOhm from
-the `signoff sim` runs of loop_model of 2026-12-23 at each corner (model, fed by the extracted TIA).
+the loop_model runs of the clean-clone CI on commit 2f25fe9 (2026-12-24) at each corner (model, fed
+by the extracted TIA).
 
 .. list-table::
    :header-rows: 1
@@ -221,19 +226,19 @@ the `signoff sim` runs of loop_model of 2026-12-23 at each corner (model, fed by
      - ss_cold
      - ff_hot
    * - L(1 kHz), Q 20 (dBc/Hz)
-     - -81.3
-     - -81.6
      - -81.1
+     - -81.5
+     - -81.0
    * - L(1 kHz), Q 10,000 (dBc/Hz)
-     - -128.5
-     - -128.9
      - -128.4
+     - -128.7
+     - -128.3
    * - Allan deviation at 1 s, Q 20
-     - 8.7e-9
-     - 8.3e-9
      - 8.8e-9
+     - 8.5e-9
+     - 8.9e-9
    * - Allan deviation at 1 s, Q 10,000
-     - 1.7e-11
+     - 1.8e-11
      - 1.7e-11
      - 1.8e-11
 

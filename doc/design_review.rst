@@ -17,7 +17,8 @@ the low end of the motional-resistance range. Each finding below is a failing ca
 every fix. The last column says what covers the finding in this tree today; a finding whose cover
 is not built yet is open and stands in ``signoff/pending``. Figures in the covers come from
 the clean-clone CI of 2026-12-23, with the TIA core simulated from its extracted layout, unless
-another run is named.
+another run is named; the covers of R24 to R26 also quote the clean-clone CI of 2026-12-24 on
+the two-plate bank.
 
 2. First round, by calculation
 ------------------------------
@@ -275,7 +276,10 @@ The fourth round found the following faults, each measured on the extraction or 
        extracted core, with every step printed, and the 100-sample start-up (``make
        mismatch``). Met on the redrawn core: steps of 0.44 to 1.78 dB, falling at every code at
        every corner, and all 100 samples locked in 79.5 to 122.5 cycles (Sweeps outside CI,
-       section 2). The code-0 parasitic feedback is 6.6 fF a half
+       section 2). The code-0 parasitic feedback was 6.6 fF a half. On the two-plate bank of
+       section 6 the steps are 0.45 to 1.94 dB, falling at every code, and the code-0 parasitic
+       feedback is the 3.44 fF of direct coupling (clean-clone CI on commit 2f25fe9); the
+       100-sample start-up has not been run on it
    * - R25
      - serious
      - The extracted drive lines of bit 0 couple 1.82 fF (on0) and 2.98 fF (onb0) into inp but
@@ -289,11 +293,14 @@ The fourth round found the following faults, each measured on the extraction or 
        0.3 fC of differential charge on the feedback.
      - ``tia_codestep`` with a 0.6 Vppd signal and each bit edge up and down at the swing's
        peak, differential offset 16 clocks later at most 10 mV at every corner (project row
-       ``tia_code_step_offset``, bench ``tia_stepoffset``). The redrawn halves match to 0.03 fF
-       on every drive line. The row is open at 142 to 202 mV, because a unit switched out at
-       the peak takes its share of the swing off the summing node, which the servo clears
-       slowly at the upper codes. Three attempts did not meet it (Design failures, notes 64 and
-       66 to 68)
+       ``tia_code_step_offset``, bench ``tia_stepoffset``). On the redrawn bank of 2026-12-23
+       the row read 142 to 202 mV, because a unit switched out at the peak took its share of
+       the swing off the summing node; three attempts did not meet it (Design failures, notes 64
+       and 66 to 68). The bank is now switched on both plates with an ordered switch-out
+       (section 6), and the row reads 3.97 mV at tt, 13.49 at ss_cold and 13.74 at ff_hot
+       (clean-clone CI on commit 2f25fe9). Open: each top plate still leaves with the summing
+       node's own swing, and the bench's steps, all at one phase, add it up (notes 74 to 76).
+       The bank's drive lines couple alike into both summing nodes to 0.08 fF
    * - R26
      - serious
      - No run covered the low end of the motional-resistance range. At Rm 100 kOhm and tt the
@@ -303,11 +310,12 @@ The fourth round found the following faults, each measured on the extraction or 
      - ``loop_start`` takes the motional resistance and the run's length as parameters, with
        rows at Rm 100 kOhm.
      - ``loop_start`` rows at Rm 100 kOhm at every corner, lock inside the window within 250
-       cycles and output offset at most 10 mV after lock (project rows). Open: tt locks at
-       219.5 and ss_cold at 176.5 cycles, ff_hot only at 283.5 cycles (34 us run), which one
-       code a check cannot bring under 266 with the specification's bank, and the offset reads
-       14.4 to 48.5 mV. Three attempts are recorded for each row (Design failures, notes 65, 68
-       and 69)
+       cycles and output offset at most 10 mV after lock (project rows). The offset after lock
+       is met on the two-plate bank, 0.81 to 1.36 mV (clean-clone CI on commit 2f25fe9), against
+       14.4 to 48.5 mV before. Open: tt locks at 235.5 and ss_cold at 192.5 cycles, and ff_hot
+       does not lock within 27 us (283.5 cycles over 34 us on the earlier bank), which one code
+       a check cannot bring under 266 with the specification's bank. Three attempts are
+       recorded for the lock row (Design failures, notes 65 and 69)
    * - R27
      - minor
      - At tt the loop settles at code 0 at 0.637 Vppd against an upper trip of 0.636 to

@@ -5,6 +5,9 @@
 Sweeps outside CI
 =================
 
+Every sweep below ran on 2026-12-23, before the feedback bank was switched on both plates (Design
+failures, note 74). None has been run on the two-plate bank.
+
 1. Corner crossings
 -------------------
 
