@@ -125,8 +125,8 @@ simulated from its capacitance-only extraction, and the other blocks from their 
 .. include:: datasheet_figures.rst
 
 The logic and flow rows have no corner and are listed under tt. model_agreement compares the
-model's loop phase at 10 MHz with the loop_model bench's own open-loop run of the whole chain, at
-codes 0 and 15.
+model's loop phase at 10 MHz, at codes 0 and 15, with the loop_model bench's run of the whole
+chain opened at the drive (section 8), not with the closed loop.
 
 Three rows are not met and are listed as such in the sign-off (extracted TIA, clean-clone CI on
 commit 2f25fe9, 2026-12-24). A code step at the peak of the swing leaves up to 13.7 mV of output
@@ -163,10 +163,11 @@ The interval follows the settle input, as the following table gives.
      - use
    * - 0
      - 16
-     - default, Q up to a few tens (verified at Q 20 on transistors)
+     - default, Q 20 and below (verified at Q 20 on transistors)
    * - n (1 to 9)
      - 16 x 2^n
-     - a resonator settles in about 5 Q / pi clocks, so choose the first interval above that
+     - Q above 20. A resonator settles in about 5 Q / pi clocks, so choose the first interval
+       above that
    * - 10 to 15
      - 16,384
      - Q 10,000 (locks at code 2 on the settled amplitude in calibrator_sim)
@@ -245,7 +246,11 @@ by the extracted TIA).
 .. image:: phase_noise.png
 
 The model also gives the frequency pulling of the loop phase at the settled amplitude, +482,
--1895 and +3594 ppm at Q 20 and +0.96, -3.79 and +7.19 ppm at Q 10,000 (tt, ss_cold, ff_hot).
+-1895 and +3594 ppm at Q 20 and +0.96, -3.79 and +7.19 ppm at Q 10,000 (tt, ss_cold, ff_hot). Its
+loop phase is that of the chain opened at the drive, which counts the limiter's output divider
+twice. That phase lags the closed loop's, so these figures give the pull too low. At Q 20 the
+closed loop itself runs at 10.01, 9.986 and 10.04 MHz (loop_start, clean-clone CI on commit
+2f25fe9, extracted TIA).
 
 9. Plots
 --------

@@ -336,6 +336,12 @@ The fourth round found the following faults, each measured on the extraction or 
        ``loop_open``'s source takes the loads' length from one parameter of the limiter's
        netlist, and its code-0 loop gain at tt reads 6.81 against 6.90 with l = 10.4
        (``signoff sim``, extracted core, no mismatch, 2026-12-23)
+   * - R29
+     - minor
+     - The model and the chain opened at the drive count the limiter's output divider twice,
+       so their phase lags the closed loop's and the model's pulling reads low.
+     - Stated beside loop_start's frequencies.
+     - Datasheet, sections 4 and 8
 
 The drive row's limits follow from the amplitude plan. Code 0 at Rm 300 kOhm must reach the
 0.46 Vppd lower trip with the lowest code-0 transimpedance (108.24 dBOhm at ss_cold, 258 kOhm),

@@ -48,7 +48,7 @@ for them. A worst figure names the corner and sample where it falls.
 | tia_output_offset_rm100k (project) | 0.81 to 1.36 mV | tt | loop_start at Rm 100 kOhm | met |
 | limiter_drive_swing (project) | 0.640 to 0.718 Vppd | ss_cold, ff_hot | limiter_drive | met |
 | cosim_lock_code, cosim_lock_clock (project) | code 2, 97.53 clocks | every corner | cosim_check | met |
-| model_agreement | 1.15 deg, model against the whole-chain deck | ss_cold | loop_model | met |
+| model_agreement | 1.15 deg, model against the chain opened at the drive | ss_cold | loop_model | met |
 | lock_range (stretch) | 1, Rm 100 to 300 kOhm at Q 20 and Q 10,000 | every corner, model | loop_model | met |
 | feedthrough_residual (stretch) | 38.51 dB | ss_cold, model | loop_model | met |
 | calibrator_bench, calibrator_bench_checks | 0 failures in 24 cases, 437,080 comparisons | no corner | calibrator_sim | met |
