@@ -249,8 +249,8 @@ The model also gives the frequency pulling of the loop phase at the settled ampl
 -1895 and +3594 ppm at Q 20 and +0.96, -3.79 and +7.19 ppm at Q 10,000 (tt, ss_cold, ff_hot). Its
 loop phase is that of the chain opened at the drive, which counts the limiter's output divider
 twice. That phase lags the closed loop's, so these figures give the pull too low. At Q 20 the
-closed loop itself runs at 10.01, 9.986 and 10.04 MHz (loop_start, clean-clone CI on commit
-2f25fe9, extracted TIA).
+closed loop itself runs at 10.01, 9.986 and 10.04 MHz (loop_start without mismatch, clean-clone
+CI on commit 2f25fe9, extracted TIA).
 
 9. Plots
 --------

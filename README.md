@@ -63,10 +63,12 @@ The rows at Rm 100 kOhm run without mismatch. The corner crossings and the 100-s
 are recorded in `doc/sweeps.rst`. In the 100-sample start-up at tt on the bank of 2026-12-23 every
 sample locked, in 79.5 to 122.5 cycles, and five read 10.0 to 11.25 mV of output offset. That sweep
 ran before the calibrator's revision and before the bank was switched on both plates, and has not
-been run again. The clean-clone run took 37.2 minutes on 8 cores (223 CPU minutes of user time),
-with nothing else running, against 28.9 minutes on the earlier bank; the difference was not broken
-down by bench. loop_model took 2.85 CPU minutes at tt (`signoff sim`, one core, under
-`/usr/bin/time`).
+been run again. The clean-clone run on 2f25fe9 took 37.2 minutes on 8 cores (223 CPU minutes of
+user time), with nothing else running, against 28.9 minutes on the earlier bank; the difference was
+not broken down by bench. The clean-clone run on a26310d, which changed documents alone and gave
+a datasheet table identical to 2f25fe9's, took 54.9 minutes (315 CPU minutes of user time), also
+with nothing else running on the machine. The cause of the slower run was not looked into. Both runs are over the 30-minute
+aim. loop_model took 2.85 CPU minutes at tt (`signoff sim`, one core, under `/usr/bin/time`).
 
 Every row that is not met, and every part not yet built, is listed in `signoff/pending`. The bank is
 now switched on both plates, with an ordered switch-out, so a code step no longer takes a unit's
